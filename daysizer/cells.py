@@ -1,0 +1,10 @@
+# ============================================================================
+# cells.py    device groups and operating values of each cell
+# ============================================================================
+
+CELLS = {
+    "mult": {
+        "groups": ("ml", "ms", "ota_tail", "ota_in", "ota_load", "mirror", "cascode"),
+        "operating": ("vx0", "vcfs", "ota_tail_a", "cascode_bias_a"),
+    },
+}
