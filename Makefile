@@ -5,27 +5,35 @@
 PYTHON ?= python3
 CELLS  := mult
 
+BENCHES  := mult_op mult_dc mult_lin mult_flat mult_idle
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+DECKS    := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist benches layout test signoff clean
 
-all: netlist layout
+all: netlist benches layout
 
 netlist: $(NETLISTS)
+
+benches: $(DECKS)
 
 layout: $(LAYOUTS)
 
 build/netlist/%.spice: templates/%.spice.j2 sizing/%.json daysizer/netlist.py daysizer/sizing.py
 	$(PYTHON) -m daysizer.netlist $* sizing/$*.json $@
 
+build/benches/mult_%.sp: benches/mult_%.sp.j2 benches/_mult_common.j2 sizing/mult.json daysizer/netlist.py
+	$(PYTHON) -m daysizer.netlist mult sizing/mult.json $@ --bench mult_$*
+
 build/gds/%.gds: sizing/%.json $(wildcard daysizer/layout/*.py)
 	$(PYTHON) -m daysizer.layout $* sizing/$*.json $@
 
-test: netlist
+test: netlist benches
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout
+signoff: netlist benches layout
 	signoff run signoff/defuzz.toml
 
 clean:

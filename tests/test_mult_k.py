@@ -1,0 +1,27 @@
+# ============================================================================
+# test_mult_k.py    MULT effective K against the hand calculation
+# ============================================================================
+
+import pytest
+
+from conftest import bench_deck
+from daysizer import spice
+
+# hand calculation of the MULT design note, section 4: K = K0 / (1 + theta u)^2
+# with K0 = 261 uA/V^2 and theta = 0.26 /V for W/L = 1 at tt, 27 C, and
+# u = 0.575 V at the middle of the window
+K0 = 261.0
+THETA = 0.26
+OVERDRIVE = 0.575
+K_HAND = K0 / (1 + THETA * OVERDRIVE) ** 2
+
+
+def test_hand_value():
+    assert K_HAND == pytest.approx(197.5, abs=0.5)
+
+
+def test_effective_k_of_the_schematic(tmp_path, mult_netlist):
+    found = spice.run(bench_deck("mult_lin"), "tt", tmp_path, includes=[mult_netlist],
+                      expect=["k_eff_uav2", "io_fs_ua"])
+    assert found["io_fs_ua"] > 0, "the cell must source current into sum when Vy+ > Vy-"
+    assert found["k_eff_uav2"] == pytest.approx(K_HAND, rel=0.15)

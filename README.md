@@ -1,0 +1,44 @@
+# daysizer
+
+daysizer sizes current-mode fuzzy inference cells on SKY130 (`nfet_01v8` and
+`pfet_01v8`), draws them with klayout.db generators and signs each sizing off
+on the laid-out block. The first block is DEFUZZ, the nine-cell
+centre-of-gravity defuzzifier of the variable-universe fuzzy controller chip.
+Its first cell, the multiplier MULT, is drawn and signed off here; the rest of
+the block stands in `signoff/pending`.
+
+## 1 Fresh machine
+
+Build the netlists, benches and layouts from source and sign off the main job:
+
+    make signoff
+
+Pass the tests:
+
+    make test
+
+`.ci/run` runs both after installing the Python packages, and prints the
+pending list. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failure is on the pending list, which is not a sign-off.
+
+## 2 Requirements
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction and the benches on the extracted netlist |
+| ngspice 45 | benches and tests |
+| Magic 8.3, netgen, KLayout | run by `signoff` |
+| Python 3.11 with numpy, scipy, spicelib, jinja2, klayout, pytest | netlist, bench and layout generators, tests |
+| SKY130 PDK in `$PDK_ROOT` (sky130A) | models and rules |
+
+## 3 Layout of the repository
+
+| path | contents |
+|---|---|
+| `daysizer/` | sizing reader, netlist and bench writer, ngspice runner, layout generators |
+| `sizing/` | committed sizing files, one per cell |
+| `templates/` | Jinja2 SPICE templates of the cells |
+| `benches/` | Jinja2 templates of the ngspice benches |
+| `signoff/` | `defuzz.toml`, the locked limits copy and the pending list |
+| `doc/` | cell notes, design review table |
+| `tests/` | pytest; `tests/cases` holds the inputs written for the tests |
