@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CELLS  := mult
 
-BENCHES  := mult_op mult_dc mult_lin mult_flat mult_idle
+BENCHES  := mult_op mult_dc mult_lin mult_flat mult_idle ml_triode
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
@@ -26,6 +26,9 @@ build/netlist/%.spice: templates/%.spice.j2 sizing/%.json daysizer/netlist.py da
 
 build/benches/mult_%.sp: benches/mult_%.sp.j2 benches/_mult_common.j2 sizing/mult.json daysizer/netlist.py
 	$(PYTHON) -m daysizer.netlist mult sizing/mult.json $@ --bench mult_$*
+
+build/benches/ml_%.sp: benches/ml_%.sp.j2 sizing/mult.json daysizer/netlist.py
+	$(PYTHON) -m daysizer.netlist mult sizing/mult.json $@ --bench ml_$*
 
 build/gds/%.gds: sizing/%.json $(wildcard daysizer/layout/*.py)
 	$(PYTHON) -m daysizer.layout $* sizing/$*.json $@

@@ -20,6 +20,14 @@ def test_hand_value():
     assert K_HAND == pytest.approx(197.5, abs=0.5)
 
 
+def test_bare_device_gives_the_hand_constants(tmp_path):
+    found = spice.run(bench_deck("ml_triode"), "tt", tmp_path,
+                      expect=["k0_uav2", "theta_per_v", "overdrive_mid_mv"])
+    assert found["k0_uav2"] == pytest.approx(K0, rel=0.03)
+    assert found["theta_per_v"] == pytest.approx(THETA, abs=0.02)
+    assert found["overdrive_mid_mv"] == pytest.approx(OVERDRIVE * 1e3, abs=10)
+
+
 def test_effective_k_of_the_schematic(tmp_path, mult_netlist):
     found = spice.run(bench_deck("mult_lin"), "tt", tmp_path, includes=[mult_netlist],
                       expect=["k_eff_uav2", "io_fs_ua"])
