@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CELLS  := mult
 
-BENCHES  := mult_op mult_dc mult_lin mult_flat mult_idle ml_triode
+BENCHES  := mult_op mult_dc mult_lin mult_flat mult_idle mult_step ml_triode
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)

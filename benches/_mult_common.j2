@@ -21,6 +21,6 @@ BSM   sumx  vss  V = 0.55*v(vs) + {0.38*vdd} - v(dy)/2
 VIO   sum   sumx 0
 
 * activation c - cz
-VC    c     cz   0
+VC    c     cz   0 pulse(0 0 0 1n 1n 1u 2u)
 
 XDUT  c cz yp sum vbp vcp vdd vss mult
