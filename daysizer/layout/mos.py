@@ -24,6 +24,7 @@ GATE_BAR     = rules.LICON_SIZE + 2 * rules.LICON_POLY
 PAD_HEIGHT   = 320   # met1 pads and bars take a via1 with 85 nm above and below
 BAR_LENGTH   = 600   # shortest met1 bar, so that a via1 always fits
 PAD_REACH    = 500   # widest half-pad over a gate contact
+PAD_OUTER    = 600   # half-pad at either end of the device
 STRIP_METAL  = rules.MCON_SIZE + 2 * rules.MET1_MCON
 
 
@@ -64,7 +65,7 @@ def draw_mos(layout, name, kind, finger_width, length, fingers, tied=False):
     if fingers < 1:
         raise LayoutError(f"{name}: a device needs at least one finger")
     finger_width, length = rules.snap(finger_width), rules.snap(length)
-    if finger_width < 420 or length < rules.POLY_WIDTH:
+    if finger_width < rules.GATE_WIDTH or length < rules.POLY_WIDTH:
         raise LayoutError(f"{name}: finger {finger_width} nm by {length} nm is under the kit's minimum")
 
     cell = layout.create_cell(name)
@@ -106,10 +107,10 @@ def draw_mos(layout, name, kind, finger_width, length, fingers, tied=False):
     if licon_high > top - rules.LICON_DIFF:
         raise LayoutError(f"{name}: finger of {finger_width} nm is too narrow for a contact")
     li_low, li_high = licon_low - rules.LI_LICON_ONE, licon_high + rules.LI_LICON_ONE
-    shortest = -(-rules.LI_AREA // rules.LI_WIDTH) + 10
+    shortest = rules.snap_up(rules.LI_AREA // rules.LI_WIDTH + 1)
     if li_high - li_low < shortest:
-        middle = (li_low + li_high) // 2
-        li_low, li_high = rules.snap_down(middle - shortest // 2), rules.snap_down(middle - shortest // 2) + rules.snap(shortest)
+        li_low = rules.snap_down((li_low + li_high - shortest) // 2)
+        li_high = li_low + shortest
     mcon_room_low = max(li_low, rules.LICON_DIFF)
     mcon_room_high = min(li_high, top - rules.LICON_DIFF)
     mcon_low, mcon_high = _column(mcon_room_low, mcon_room_high, rules.MCON_SIZE, rules.MCON_SPACE, 0)
@@ -142,14 +143,19 @@ def draw_mos(layout, name, kind, finger_width, length, fingers, tied=False):
     if "d" in roles:
         terminals["d"] = [_bar(cell, centres, roles, "d", drain_low, width)]
     if not tied:
-        reach = min(length + 35, PAD_REACH)
+        # A pad reaches to 140 nm from the drain strips beside it. The pads at
+        # the ends of the device reach further out, so that each device has a
+        # pad wider than one router column pitch.
+        reach = min(pitch - STRIP_METAL // 2 - rules.MET1_SPACE, PAD_REACH)
         terminals["g"] = []
-        for centre, role in zip(centres, roles):
+        for index, (centre, role) in enumerate(zip(centres, roles)):
             if role != "s":
                 continue
             half = rules.MCON_SIZE // 2
             draw(cell, rules.MCON, box(centre - half, contact_low, centre + half, contact_high))
-            pad = box(centre - reach, pad_low, centre + reach, pad_high)
+            left = PAD_OUTER if index == 0 else reach
+            right = PAD_OUTER if index == fingers else reach
+            pad = box(centre - left, pad_low, centre + right, pad_high)
             draw(cell, rules.MET1, pad)
             terminals["g"].append(pad)
 

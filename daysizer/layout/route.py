@@ -157,6 +157,8 @@ class Router:
     def _connect(self, net, terminals, pending):
         wiring = Wiring()
         options = [[access for access in self.accesses(rects) if self.usable(access, net)] for rects in terminals]
+        if not all(self.accesses(rects) for rects in terminals):
+            raise LayoutError(f"a terminal of net {net!r} has no room for a via1 on the router grid")
         if not all(options):
             return None
         others = [(other, accesses) for other, accesses in pending if other != net]

@@ -34,6 +34,7 @@ LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 # ----------------------------------------------------------------------------
 
 DIFF_SPACE       = 270   # difftap.3
+GATE_WIDTH       = 420   # diff/tap.2, narrowest transistor
 GATE_EXTENSION   = 250   # poly.7, diffusion beyond the gate
 NWELL_WIDTH      = 840   # nwell.1
 NWELL_SPACE      = 1270  # nwell.2a
