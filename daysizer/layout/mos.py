@@ -38,6 +38,7 @@ class Device:
     length: int
     fingers: int
     diff: db.Box
+    gate_li: db.Box
     terminals: dict
     extent: dict
 
@@ -159,7 +160,7 @@ def draw_mos(layout, name, kind, finger_width, length, fingers, tied=False):
             draw(cell, rules.MET1, pad)
             terminals["g"].append(pad)
 
-    return Device(cell, kind, finger_width, length, fingers, diff, terminals, extents(cell))
+    return Device(cell, kind, finger_width, length, fingers, diff, gate_li, terminals, extents(cell))
 
 
 def _bar(cell, centres, roles, role, low, width):

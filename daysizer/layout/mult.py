@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import itertools
 
 import klayout.db as db
 
@@ -11,8 +12,8 @@ from daysizer.cells import CELLS
 from daysizer.layout import rules
 from daysizer.layout.mos import Device, draw_mos
 from daysizer.layout.rings import RING_WIDTH, draw_ring
-from daysizer.layout.route import Router
-from daysizer.layout.shapes import LayoutError, box, clearance, draw, merged, moved
+from daysizer.layout.route import ROW_PITCH, Router
+from daysizer.layout.shapes import LayoutError, RoutingError, box, clearance, draw, merged, moved
 
 PORTS = ("c", "cz", "yp", "sum", "vbp", "vcp", "vdd", "vss")
 NAME_PROPERTY = 1
@@ -23,42 +24,42 @@ NAME_PROPERTY = 1
 
 # name: (group, drain, gate, source)
 DEVICES = {
-    "ML1": ("ml", "x1", "yp", "vss"),
-    "ML2": ("ml", "x2", "sum", "vss"),
-    "ML3": ("ml", "x3", "sum", "vss"),
-    "ML4": ("ml", "x4", "yp", "vss"),
-    "MS1": ("ms", "a", "g1", "x1"),
-    "MS2": ("ms", "sum", "g2", "x2"),
-    "MS3": ("ms", "a", "g3", "x3"),
-    "MS4": ("ms", "sum", "g4", "x4"),
-    "MTP": ("ota_tail", "tp", "vbp", "vdd"),
-    "MRP": ("ota_in", "dp", "c", "tp"),
-    "MA1": ("ota_in", "g1", "x1", "tp"),
-    "MA2": ("ota_in", "g2", "x2", "tp"),
-    "MDP": ("ota_load", "dp", "dp", "vss"),
-    "MO1": ("ota_load", "g1", "dp", "vss"),
-    "MO2": ("ota_load", "g2", "dp", "vss"),
-    "MTN": ("ota_tail", "tn", "vbp", "vdd"),
-    "MRN": ("ota_in", "dn", "cz", "tn"),
-    "MA3": ("ota_in", "g3", "x3", "tn"),
-    "MA4": ("ota_in", "g4", "x4", "tn"),
-    "MDN": ("ota_load", "dn", "dn", "vss"),
-    "MO3": ("ota_load", "g3", "dn", "vss"),
-    "MO4": ("ota_load", "g4", "dn", "vss"),
-    "MP1": ("mirror", "d1", "a", "vdd"),
-    "MC1": ("cascode", "a", "vcp", "d1"),
-    "MP2": ("mirror", "d2", "a", "vdd"),
-    "MC2": ("cascode", "sum", "vcp", "d2"),
+    "ML1": ("ml",       "x1",  "yp",  "vss"),
+    "ML2": ("ml",       "x2",  "sum", "vss"),
+    "ML3": ("ml",       "x3",  "sum", "vss"),
+    "ML4": ("ml",       "x4",  "yp",  "vss"),
+    "MS1": ("ms",       "a",   "g1",  "x1"),
+    "MS2": ("ms",       "sum", "g2",  "x2"),
+    "MS3": ("ms",       "a",   "g3",  "x3"),
+    "MS4": ("ms",       "sum", "g4",  "x4"),
+    "MTP": ("ota_tail", "tp",  "vbp", "vdd"),
+    "MRP": ("ota_in",   "dp",  "c",   "tp"),
+    "MA1": ("ota_in",   "g1",  "x1",  "tp"),
+    "MA2": ("ota_in",   "g2",  "x2",  "tp"),
+    "MDP": ("ota_load", "dp",  "dp",  "vss"),
+    "MO1": ("ota_load", "g1",  "dp",  "vss"),
+    "MO2": ("ota_load", "g2",  "dp",  "vss"),
+    "MTN": ("ota_tail", "tn",  "vbp", "vdd"),
+    "MRN": ("ota_in",   "dn",  "cz",  "tn"),
+    "MA3": ("ota_in",   "g3",  "x3",  "tn"),
+    "MA4": ("ota_in",   "g4",  "x4",  "tn"),
+    "MDN": ("ota_load", "dn",  "dn",  "vss"),
+    "MO3": ("ota_load", "g3",  "dn",  "vss"),
+    "MO4": ("ota_load", "g4",  "dn",  "vss"),
+    "MP1": ("mirror",   "d1",  "a",   "vdd"),
+    "MC1": ("cascode",  "a",   "vcp", "d1"),
+    "MP2": ("mirror",   "d2",  "a",   "vdd"),
+    "MC2": ("cascode",  "sum", "vcp", "d2"),
 }
 
 # ----------------------------------------------------------------------------
-# Floorplan, rows from the bottom up
+# Floorplan
 # ----------------------------------------------------------------------------
 
-QUAD_ORDER = ("1", "2", "3", "4")
-LOAD_ROW   = ("MO1", "MDP", "MO2", "MO3", "MDN", "MO4")
-OTA_ROW    = ("MTP", "MA1", "MRP", "MA2", "MA3", "MRN", "MA4", "MTN")
-MIRROR_ROW = ("MP1", "MP2")
+QUAD_ORDER  = ("1", "2", "3", "4")
+LOAD_ROWS   = (("MO1", "MDP", "MO2"), ("MO3", "MDN", "MO4"))
+OTA_ROWS    = (("MTP", "MA1", "MRP", "MA2"), ("MA3", "MRN", "MA4", "MTN"))
+MIRROR_ROW  = ("MP1", "MP2")
 CASCODE_ROW = ("MC1", "MC2")
 
 ROUTE_ORDER = ("sum", "yp", "x1", "x2", "x3", "x4", "g1", "g2", "g3", "g4", "a",
@@ -68,6 +69,17 @@ DEVICE_MARGIN = 300   # device metal to the inner edge of a tap ring
 DIFF_MARGIN   = 400   # device diffusion to the inner edge of a tap ring
 WELL_GAP      = 300   # P+ ring to the n-well
 RAIL_OVERLAP  = 200   # rail into the met1 of a ring
+CHANNELS      = 4     # tries with more room between rows when routing fails
+ASPECT        = 1.5
+SPACING_LAYERS = (rules.DIFF, rules.POLY, rules.LI, rules.MET1)
+
+
+def _span(extent):
+    whole = db.Box()
+    for layer in SPACING_LAYERS:
+        if layer in extent:
+            whole += extent[layer]
+    return whole
 
 
 @dataclasses.dataclass
@@ -97,7 +109,6 @@ class Row:
 
     def __init__(self, items, flip=False, centres=None):
         self.placed = []
-        self.flip = flip
         orientation = db.Trans.M0 if flip else db.Trans.R0
         for index, (name, device, nets) in enumerate(items):
             trans = db.Trans(orientation, 0, 0)
@@ -113,19 +124,16 @@ class Row:
     def extent(self):
         return merged(placed.extent for placed in self.placed)
 
-    def centres(self):
-        return [placed.trans * placed.device.diff.center() for placed in self.placed]
-
     def shift(self, dx, dy):
         dx, dy = rules.snap(dx), rules.snap(dy)
         for placed in self.placed:
             placed.trans = db.Trans(dx, dy) * placed.trans
 
-    def diff_box(self):
-        return self.extent[rules.DIFF]
-
     def width(self):
-        return _span(self.extent)
+        return _span(self.extent).width()
+
+    def height(self):
+        return _span(self.extent).height()
 
     def spread(self, width):
         """Open the gaps between working devices evenly until the row is width wide.
@@ -144,61 +152,61 @@ class Row:
             placed.trans = db.Trans(shift, 0) * placed.trans
 
 
-def _span(extent):
-    whole = db.Box()
-    for layer in SPACING_LAYERS:
-        if layer in extent:
-            whole += extent[layer]
-    return whole.width()
-
-
-SPACING_LAYERS = (rules.DIFF, rules.POLY, rules.LI, rules.MET1)
-
-
-def stack(rows):
-    """Rows from the bottom up, centred on the first, each clear of those below."""
-    axis = rows[0].diff_box().center().x
+def stack(rows, channel):
+    """Rows from the bottom up, centred on the first, each clear of those below by channel more."""
+    axis = rows[0].extent[rules.DIFF].center().x
     for index, row in enumerate(rows):
-        row.shift(axis - row.diff_box().center().x, 0)
+        row.shift(axis - row.extent[rules.DIFF].center().x, 0)
         if index:
             below = merged(other.extent for other in rows[:index])
-            row.shift(0, rules.snap_up(clearance(below, row.extent, 1)))
+            row.shift(0, rules.snap_up(clearance(below, row.extent, 1)) + channel)
 
 
-def group_extent(rows):
-    return merged(row.extent for row in rows)
+def shared_centres(rows):
+    """Device centres common to rows of mirrored PMOS that stand one above the other."""
+    centres = []
+    for index in range(len(rows[0])):
+        need = None
+        for items in rows:
+            device = items[index][1]
+            centre = device.diff.center().x
+            if index:
+                previous = Row(items[:index], flip=True, centres=centres)
+                flipped = moved(device.extent, db.Trans(db.Trans.M0, 0, 0))
+                centre = rules.snap_up(clearance(previous.extent, flipped, 0) + centre)
+            need = centre if need is None else max(need, centre)
+        centres.append(need)
+    return centres
 
 
-def ring_inner(extent):
-    """Clear area inside a ring around the shapes of extent."""
-    keep = [layer for layer in (rules.DIFF, rules.POLY, rules.LI, rules.MET1) if layer in extent]
-    inner = db.Box()
-    for layer in keep:
-        inner += extent[layer].enlarged(DEVICE_MARGIN, DEVICE_MARGIN)
+def ring_inner(rows):
+    """Clear area inside a tap ring around the rows."""
+    extent = merged(row.extent for row in rows)
+    inner = _span(extent).enlarged(DEVICE_MARGIN, DEVICE_MARGIN)
     inner += extent[rules.DIFF].enlarged(DIFF_MARGIN, DIFF_MARGIN)
     return box(rules.snap_down(inner.left), rules.snap_down(inner.bottom),
-               -rules.snap_down(-inner.right), -rules.snap_down(-inner.top))
+               rules.snap_up(inner.right), rules.snap_up(inner.top))
 
 
 # ----------------------------------------------------------------------------
-# Cell
+# Devices
 # ----------------------------------------------------------------------------
 
-def check_even(name, group):
-    if group["nf"] % 2:
-        raise LayoutError(f"{name}: nf = {group['nf']} is odd, but the common-centroid quad "
+def check_even(group, entry):
+    if entry["nf"] % 2:
+        raise LayoutError(f"{group}.nf = {entry['nf']} is odd, but the {group.upper()} quad "
                           f"splits every device into two equal halves")
 
 
-class Builder:
-    def __init__(self, size):
+class Devices:
+    """Device cells drawn once for each distinct geometry."""
+
+    def __init__(self, layout, size):
+        self.layout = layout
         self.size = size
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("mult")
         self.cells = {}
 
-    def device(self, group, fingers, tied=False):
+    def cell(self, group, fingers, tied=False):
         entry = self.size["devices"][group]
         finger_width = rules.snap(entry["w"] / entry["nf"] * 1000)
         length = rules.snap(entry["l"] * 1000)
@@ -213,51 +221,85 @@ class Builder:
         fingers = self.size["devices"][group]["nf"]
         if half:
             fingers //= 2
-        return (name + suffix, self.device(group, fingers), {"d": drain, "g": gate, "s": source})
-
-    def dummy(self, group, side):
-        return (f"dummy_{group}_{side}", self.device(group, 1, tied=True), {"s": "vss"})
+        return (name + suffix, self.cell(group, fingers), {"d": drain, "g": gate, "s": source})
 
     def quad(self, prefix, group, order, suffix):
-        items = [self.dummy(group, "left" + suffix)]
+        dummy = self.cell(group, 1, tied=True)
+        items = [(f"dummy_{group}_left{suffix}", dummy, {"s": "vss"})]
         items += [self.item(prefix + index, half=True, suffix=suffix) for index in order]
-        items.append(self.dummy(group, "right" + suffix))
+        items.append((f"dummy_{group}_right{suffix}", dummy, {"s": "vss"}))
         return Row(items)
 
 
-def build(size):
-    for group in ("ml", "ms"):
-        check_even(group, size["devices"][group])
-    builder = Builder(size)
+@dataclasses.dataclass
+class Plan:
+    nmos: list
+    pmos: list
+    mirrors: Row
+    cascodes: Row
 
-    # NMOS rows inside the P+ ring
-    ml_a = builder.quad("ML", "ml", QUAD_ORDER, ".a")
-    ml_b = builder.quad("ML", "ml", QUAD_ORDER[::-1], ".b")
-    ms_a = builder.quad("MS", "ms", QUAD_ORDER, ".a")
-    ms_b = builder.quad("MS", "ms", QUAD_ORDER[::-1], ".b")
-    loads = Row([builder.item(name) for name in LOAD_ROW])
-    nmos = [ml_a, ml_b, ms_a, ms_b, loads]
+    def cost(self):
+        """Estimated area, charged extra for a shape beyond ASPECT, so that the cell suits an array."""
+        width = max(row.width() for row in self.nmos + self.pmos)
+        height = sum(row.height() for row in self.nmos + self.pmos)
+        aspect = max(width, height) / min(width, height)
+        return width * height * max(1.0, aspect / ASPECT)
 
-    # PMOS rows inside the N+ ring, drains facing down
-    ota = Row([builder.item(name) for name in OTA_ROW], flip=True)
-    upper = [builder.item(name) for name in MIRROR_ROW]
-    lower = [builder.item(name) for name in CASCODE_ROW]
-    centres = _shared_centres([upper, lower])
+
+def plan(devices, split_loads, split_ota, channel):
+    """Rows of one floorplan. Loads and OTA devices take one row each, or two when split."""
+    quads = [devices.quad("ML", "ml", QUAD_ORDER, ".a"), devices.quad("ML", "ml", QUAD_ORDER[::-1], ".b"),
+             devices.quad("MS", "ms", QUAD_ORDER, ".a"), devices.quad("MS", "ms", QUAD_ORDER[::-1], ".b")]
+    load_rows = LOAD_ROWS if split_loads else [sum(LOAD_ROWS, ())]
+    loads = [Row([devices.item(name) for name in names]) for names in load_rows]
+    ota_rows = OTA_ROWS if split_ota else [sum(OTA_ROWS, ())]
+    ota = [Row([devices.item(name) for name in names], flip=True) for names in ota_rows]
+
+    # mirror above cascode, each pair on one axis, drains facing down
+    upper = [devices.item(name) for name in MIRROR_ROW]
+    lower = [devices.item(name) for name in CASCODE_ROW]
+    centres = shared_centres([upper, lower])
     cascodes = Row(lower, flip=True, centres=centres)
     mirrors = Row(upper, flip=True, centres=centres)
-    pmos = [ota, cascodes, mirrors]
 
+    nmos, pmos = quads + loads, ota + [cascodes, mirrors]
     widest = max(row.width() for row in nmos + pmos)
-    for row in nmos + [ota]:
+    for row in nmos + ota:
         row.spread(widest)
-    stack(nmos)
-    stack(pmos)
+    stack(nmos, channel)
+    stack(pmos, channel)
+    return Plan(nmos, pmos, mirrors, cascodes)
 
-    top = builder.top
-    p_inner = ring_inner(group_extent(nmos))
-    n_inner = ring_inner(group_extent(pmos))
-    p_outer_top = p_inner.top + RING_WIDTH
-    n_bottom = p_outer_top + WELL_GAP + rules.NWELL_NTAP + rules.NWELL_PTAP + RING_WIDTH
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+def build(size):
+    """The MULT layout, with more room between rows for as long as routing fails."""
+    for group in ("ml", "ms"):
+        check_even(group, size["devices"][group])
+    for attempt in range(CHANNELS):
+        try:
+            return _build(size, attempt * 2 * ROW_PITCH)
+        except RoutingError as error:
+            failure = error
+    raise failure
+
+
+def _build(size, channel):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("mult")
+    devices = Devices(layout, size)
+    options = [plan(devices, *split, channel) for split in itertools.product((False, True), repeat=2)]
+    chosen = min(options, key=Plan.cost)
+    nmos, pmos = chosen.nmos, chosen.pmos
+
+    # rings, the PMOS group above the NMOS group
+    p_inner = ring_inner(nmos)
+    n_inner = ring_inner(pmos)
+    n_bottom = p_inner.top + RING_WIDTH + WELL_GAP + rules.NWELL_NTAP + rules.NWELL_PTAP + RING_WIDTH
     dx = rules.snap(p_inner.center().x - n_inner.center().x)
     dy = rules.snap(n_bottom - n_inner.bottom)
     for row in pmos:
@@ -266,23 +308,27 @@ def build(size):
     p_ring = draw_ring(top, p_inner, "ptap")
     n_ring = draw_ring(top, n_inner, "ntap")
 
-    # instances
+    # device instances, named for the tests and for probing
     for row in nmos + pmos:
         for placed in row.placed:
             instance = top.insert(db.CellInstArray(placed.device.cell.cell_index(), placed.trans))
             instance.set_property(NAME_PROPERTY, placed.name)
 
-    # rails straight into the rings
-    for row in (ml_a, ml_b, loads):
-        _rail(top, row.placed[0].rect("s"), p_inner, "both")
-    for row in (ms_a, ms_b):
-        _rail(top, row.placed[0].rect("s"), p_inner, "left")
-        _rail(top, row.placed[-1].rect("s"), p_inner, "right")
-    _rail(top, mirrors.placed[0].rect("s"), n_inner, "both")
-    _rail(top, ota.placed[0].rect("s"), n_inner, "left")
-    _rail(top, ota.placed[-1].rect("s"), n_inner, "right")
-    for upper_device, lower_device in zip(mirrors.placed, cascodes.placed):
-        _bridge(top, upper_device.rect("d"), lower_device.rect("s"))
+    # supplies straight into the rings
+    for row in nmos:
+        _rails(top, row, p_inner, "vss")
+    for row in pmos:
+        _rails(top, row, n_inner, "vdd")
+    for upper, lower in zip(chosen.mirrors.placed, chosen.cascodes.placed):
+        _bridge(top, upper.rect("d"), lower.rect("s"))
+
+    # ML2 and ML3 stand side by side in each row, so their gates join in li1
+    joined = {}
+    for row in nmos[:2]:
+        left, right = [placed for placed in row.placed if placed.name[:3] in ("ML2", "ML3")]
+        _strap(top, left, right)
+        joined[left.name] = right
+    skipped = {right.name for right in joined.values()}
 
     # implants, npc and well closed over the gaps between devices
     _close(top, rules.NSDM, rules.IMPLANT_SPACE)
@@ -290,50 +336,48 @@ def build(size):
     _close(top, rules.NPC, rules.NPC_SPACE)
     draw(top, rules.NWELL, n_ring.outer.enlarged(rules.NWELL_NTAP, rules.NWELL_NTAP))
 
-    # wiring
-    bounds = p_ring.outer + n_ring.outer
-    router = Router(bounds)
-    wired = {"vss", "vdd", "d1", "d2"}
+    # signal wiring
+    router = Router(p_ring.outer + n_ring.outer)
     for row in nmos + pmos:
         for placed in row.placed:
             for terminal, net in placed.nets.items():
-                if net not in wired:
-                    router.add(net, placed.rects(terminal))
+                if net in ("vss", "vdd", "d1", "d2") or (terminal == "g" and placed.name in skipped):
+                    continue
+                rects = placed.rects(terminal)
+                if terminal == "g" and placed.name in joined:
+                    rects += joined[placed.name].rects("g")
+                router.add(net, rects)
     router.route(ROUTE_ORDER)
     router.draw(top)
 
-    # port labels
+    # port labels on met1
     labels = {"vss": p_ring.bottom.center(), "vdd": n_ring.top.center()}
     for port in PORTS:
         if port not in labels:
             labels[port] = router.terminals[port][0][0].center()
     for port, point in labels.items():
         draw(top, rules.LABEL[rules.MET1], db.Text(port, db.Trans(point)))
-
-    return builder.layout
-
-
-def _shared_centres(rows):
-    centres = []
-    for index in range(len(rows[0])):
-        need = None
-        for items in rows:
-            name, device, nets = items[index]
-            if index == 0:
-                centre = device.diff.center().x
-            else:
-                previous = Row(items[:index], flip=True, centres=centres)
-                trans = db.Trans(db.Trans.M0, 0, 0)
-                centre = rules.snap_up(clearance(previous.extent, moved(device.extent, trans), 0) + device.diff.center().x)
-            need = centre if need is None else max(need, centre)
-        centres.append(need)
-    return centres
+    return layout
 
 
-def _rail(cell, bar, inner, side):
-    left = inner.left - RAIL_OVERLAP if side in ("left", "both") else bar.left
-    right = inner.right + RAIL_OVERLAP if side in ("right", "both") else bar.right
-    draw(cell, rules.MET1, box(left, bar.bottom, right, bar.top))
+def _rails(cell, row, inner, net):
+    """Source bars on the ring's net: one rail across a row of them, or from a row end outwards."""
+    sources = [placed.nets["s"] == net for placed in row.placed]
+    if all(sources):
+        bars = [placed.rect("s") for placed in row.placed]
+        if len({(bar.bottom, bar.top) for bar in bars}) != 1:
+            raise LayoutError(f"source bars of {row.placed[0].name} and its row are not level")
+        bar = bars[0]
+        draw(cell, rules.MET1, box(inner.left - RAIL_OVERLAP, bar.bottom, inner.right + RAIL_OVERLAP, bar.top))
+        return
+    if sources[0]:
+        bar = row.placed[0].rect("s")
+        draw(cell, rules.MET1, box(inner.left - RAIL_OVERLAP, bar.bottom, bar.right, bar.top))
+    if sources[-1]:
+        bar = row.placed[-1].rect("s")
+        draw(cell, rules.MET1, box(bar.left, bar.bottom, inner.right + RAIL_OVERLAP, bar.top))
+    if any(sources[1:-1]):
+        raise LayoutError(f"a {net} source inside the row of {row.placed[0].name} has no rail")
 
 
 def _bridge(cell, upper, lower):
@@ -341,6 +385,14 @@ def _bridge(cell, upper, lower):
     if right - left < rules.MET1_WIDTH:
         raise LayoutError("mirror drain and cascode source bars do not overlap")
     draw(cell, rules.MET1, box(left, lower.top, right, upper.bottom))
+
+
+def _strap(cell, left, right):
+    """Join the gate li1 bars of two neighbours in one row."""
+    low, high = left.device.gate_li.transformed(left.trans), right.device.gate_li.transformed(right.trans)
+    if (low.bottom, low.top) != (high.bottom, high.top):
+        raise LayoutError(f"gate bars of {left.name} and {right.name} are not level")
+    draw(cell, rules.LI, box(low.right - rules.LI_WIDTH, low.bottom, high.left + rules.LI_WIDTH, low.top))
 
 
 def _close(cell, layer, space):

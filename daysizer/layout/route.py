@@ -6,7 +6,7 @@ import dataclasses
 import heapq
 
 from daysizer.layout import rules
-from daysizer.layout.shapes import LayoutError, box, draw
+from daysizer.layout.shapes import LayoutError, RoutingError, box, draw
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -32,7 +32,7 @@ STEP_COST = {(MET2, 0): 3 * COLUMN_PITCH, (MET2, 1): ROW_PITCH,
              (MET3, 0): COLUMN_PITCH, (MET3, 1): 3 * ROW_PITCH}
 VIA_COST     = 1500
 PIN_COST     = 2500   # met2 over a node that another net's pin may still need
-ATTEMPTS     = 30
+ATTEMPTS     = 8
 
 
 @dataclasses.dataclass
@@ -222,7 +222,7 @@ class Router:
             if not failed:
                 return
             nets = failed + [net for net in nets if net not in failed]
-        raise LayoutError(f"no room to route the nets {', '.join(failed)}")
+        raise RoutingError(f"no room to route the nets {', '.join(failed)}")
 
     # ------------------------------------------------------------------
     # Drawing

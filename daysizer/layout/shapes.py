@@ -11,6 +11,10 @@ class LayoutError(Exception):
     pass
 
 
+class RoutingError(LayoutError):
+    pass
+
+
 def box(x0, y0, x1, y1):
     return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
