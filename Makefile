@@ -30,7 +30,7 @@ build/benches/mult_%.sp: benches/mult_%.sp.j2 benches/_mult_common.j2 sizing/mul
 build/benches/ml_%.sp: benches/ml_%.sp.j2 sizing/mult.json daysizer/netlist.py
 	$(PYTHON) -m daysizer.netlist mult sizing/mult.json $@ --bench ml_$*
 
-build/gds/%.gds: sizing/%.json $(wildcard daysizer/layout/*.py)
+build/gds/%.gds: sizing/%.json $(wildcard daysizer/layout/*.py) daysizer/sizing.py daysizer/cells.py
 	$(PYTHON) -m daysizer.layout $* sizing/$*.json $@
 
 test: netlist benches

@@ -24,7 +24,8 @@ GATE_BAR     = rules.LICON_SIZE + 2 * rules.LICON_POLY
 PAD_HEIGHT   = 320   # met1 pads and bars take a via1 with 85 nm above and below
 BAR_LENGTH   = 600   # shortest met1 bar, so that a via1 always fits
 PAD_REACH    = 500   # widest half-pad over a gate contact
-PAD_OUTER    = 600   # half-pad at either end of the device
+PAD_OUTER    = 600   # pad beyond a drain at the end of the device
+SIDE_PAD     = 720   # pad beyond a source at the end, one router column and a via1 wide
 STRIP_METAL  = rules.MCON_SIZE + 2 * rules.MET1_MCON
 
 
@@ -57,9 +58,8 @@ def draw_mos(layout, name, kind, finger_width, length, fingers, tied=False):
     """Draw a transistor with its fingers side by side and the gate bar on top.
 
     The diffusion runs from (0, 0) to (width, finger_width). Sources are the
-    even strips, with met1 down to a source bar below the diffusion. Drains
-    are the odd strips, with met1 up past the gate pads to a drain bar. A tied
-    device has every strip and its gate joined in li1, to serve as a dummy.
+    even strips and drains the odd ones. A tied device has every strip and
+    its gate joined in li1, to serve as a dummy.
     """
     if kind not in DEVICES:
         raise LayoutError(f"{name}: unknown device type {kind!r}")
@@ -117,13 +117,14 @@ def draw_mos(layout, name, kind, finger_width, length, fingers, tied=False):
     mcon_low, mcon_high = _column(mcon_room_low, mcon_room_high, rules.MCON_SIZE, rules.MCON_SPACE, 0)
     metal_low, metal_high = mcon_low - rules.MET1_MCON_ONE, mcon_high + rules.MET1_MCON_ONE
 
-    pad_low = bar_low + rules.LICON_POLY + rules.LICON_SIZE // 2 - PAD_HEIGHT // 2
+    # Sources rise past the gate bar to the source bar above, so that no
+    # drain metal overlaps the gate. Drains drop to the drain bar below.
+    pad_low = contact_low + rules.LICON_SIZE // 2 - PAD_HEIGHT // 2
     pad_high = pad_low + PAD_HEIGHT
-    drain_low = pad_high + rules.MET1_SPACE
-    source_high = metal_low - rules.MET1_SPACE
-    source_low = source_high - PAD_HEIGHT
     if metal_high + rules.MET1_SPACE > pad_low:
-        raise LayoutError(f"{name}: gate pad too close to the source metal")
+        raise LayoutError(f"{name}: gate pad too close to the strip metal")
+    source_low = pad_high + rules.MET1_SPACE
+    drain_low = metal_low - rules.MET1_SPACE - PAD_HEIGHT
 
     for centre, role in zip(centres, roles):
         half = rules.LICON_SIZE // 2
@@ -135,32 +136,42 @@ def draw_mos(layout, name, kind, finger_width, length, fingers, tied=False):
                 rules.MCON_SIZE, rules.MCON_SPACE)
         metal_half = STRIP_METAL // 2
         if role == "s":
-            draw(cell, rules.MET1, box(centre - metal_half, source_low, centre + metal_half, metal_high))
+            draw(cell, rules.MET1, box(centre - metal_half, metal_low, centre + metal_half, source_low + PAD_HEIGHT))
         else:
-            draw(cell, rules.MET1, box(centre - metal_half, metal_low, centre + metal_half, drain_low + PAD_HEIGHT))
+            draw(cell, rules.MET1, box(centre - metal_half, drain_low, centre + metal_half, metal_high))
 
-    # terminal bars and gate pads
+    # terminal bars
     terminals = {"s": [_bar(cell, centres, roles, "s", source_low, width)]}
     if "d" in roles:
         terminals["d"] = [_bar(cell, centres, roles, "d", drain_low, width)]
-    if not tied:
-        # A pad reaches to 140 nm from the drain strips beside it. The pads at
-        # the ends of the device reach further out, so that each device has a
-        # pad wider than one router column pitch.
-        reach = min(pitch - STRIP_METAL // 2 - rules.MET1_SPACE, PAD_REACH)
-        terminals["g"] = []
-        for index, (centre, role) in enumerate(zip(centres, roles)):
-            if role != "s":
-                continue
-            half = rules.MCON_SIZE // 2
-            draw(cell, rules.MCON, box(centre - half, contact_low, centre + half, contact_high))
-            left = PAD_OUTER if index == 0 else reach
+    if tied:
+        return Device(cell, kind, finger_width, length, fingers, diff, gate_li, terminals, extents(cell))
+
+    # Gate pads stand over the drains and reach to met1 spacing from the
+    # sources beside them. The pad over a drain at the end of the device
+    # reaches further out. A device that ends in a source gets a pad beyond
+    # it instead, so that every device has a pad wider than a router column.
+    reach = min(pitch - STRIP_METAL // 2 - rules.MET1_SPACE, PAD_REACH)
+    terminals["g"] = []
+    for index, (centre, role) in enumerate(zip(centres, roles)):
+        if role == "d":
             right = PAD_OUTER if index == fingers else reach
-            pad = box(centre - left, pad_low, centre + right, pad_high)
-            draw(cell, rules.MET1, pad)
-            terminals["g"].append(pad)
+            terminals["g"].append(_gate_pad(cell, centre, centre - reach, centre + right, pad_low, contact_low))
+    if roles[-1] == "s":
+        left = centres[-1] + STRIP_METAL // 2 + rules.MET1_SPACE
+        terminals["g"].append(_gate_pad(cell, left + SIDE_PAD // 2, left, left + SIDE_PAD, pad_low, contact_low))
+        gate_li = box(0, contact_low, left + SIDE_PAD, contact_high)
+        draw(cell, rules.LI, gate_li)
 
     return Device(cell, kind, finger_width, length, fingers, diff, gate_li, terminals, extents(cell))
+
+
+def _gate_pad(cell, centre, left, right, low, contact_low):
+    half = rules.MCON_SIZE // 2
+    draw(cell, rules.MCON, box(centre - half, contact_low, centre + half, contact_low + rules.MCON_SIZE))
+    pad = box(left, low, right, low + PAD_HEIGHT)
+    draw(cell, rules.MET1, pad)
+    return pad
 
 
 def _bar(cell, centres, roles, role, low, width):

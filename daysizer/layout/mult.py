@@ -107,18 +107,16 @@ class Placed:
 class Row:
     """Devices left to right, each as close to the last as the rules allow."""
 
-    def __init__(self, items, flip=False, centres=None):
+    def __init__(self, items, centres=None):
         self.placed = []
-        orientation = db.Trans.M0 if flip else db.Trans.R0
         for index, (name, device, nets) in enumerate(items):
-            trans = db.Trans(orientation, 0, 0)
             if centres is not None:
                 shift = rules.snap(centres[index] - device.diff.center().x)
             elif self.placed:
-                shift = rules.snap_up(clearance(self.extent, moved(device.extent, trans), 0))
+                shift = rules.snap_up(clearance(self.extent, device.extent, 0))
             else:
                 shift = 0
-            self.placed.append(Placed(name, device, db.Trans(orientation, shift, 0), nets))
+            self.placed.append(Placed(name, device, db.Trans(shift, 0), nets))
 
     @property
     def extent(self):
@@ -163,7 +161,7 @@ def stack(rows, channel):
 
 
 def shared_centres(rows):
-    """Device centres common to rows of mirrored PMOS that stand one above the other."""
+    """Device centres common to rows that stand one above the other."""
     centres = []
     for index in range(len(rows[0])):
         need = None
@@ -171,9 +169,8 @@ def shared_centres(rows):
             device = items[index][1]
             centre = device.diff.center().x
             if index:
-                previous = Row(items[:index], flip=True, centres=centres)
-                flipped = moved(device.extent, db.Trans(db.Trans.M0, 0, 0))
-                centre = rules.snap_up(clearance(previous.extent, flipped, 0) + centre)
+                previous = Row(items[:index], centres=centres)
+                centre = rules.snap_up(clearance(previous.extent, device.extent, 0) + centre)
             need = centre if need is None else max(need, centre)
         centres.append(need)
     return centres
@@ -253,14 +250,14 @@ def plan(devices, split_loads, split_ota, channel):
     load_rows = LOAD_ROWS if split_loads else [sum(LOAD_ROWS, ())]
     loads = [Row([devices.item(name) for name in names]) for names in load_rows]
     ota_rows = OTA_ROWS if split_ota else [sum(OTA_ROWS, ())]
-    ota = [Row([devices.item(name) for name in names], flip=True) for names in ota_rows]
+    ota = [Row([devices.item(name) for name in names]) for names in ota_rows]
 
-    # mirror above cascode, each pair on one axis, drains facing down
+    # mirror above cascode, each pair on one axis
     upper = [devices.item(name) for name in MIRROR_ROW]
     lower = [devices.item(name) for name in CASCODE_ROW]
     centres = shared_centres([upper, lower])
-    cascodes = Row(lower, flip=True, centres=centres)
-    mirrors = Row(upper, flip=True, centres=centres)
+    cascodes = Row(lower, centres=centres)
+    mirrors = Row(upper, centres=centres)
 
     nmos, pmos = quads + loads, ota + [cascodes, mirrors]
     widest = max(row.width() for row in nmos + pmos)

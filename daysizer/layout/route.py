@@ -146,59 +146,54 @@ class Router:
                     heapq.heappush(heap, (total, after))
         return None
 
-    def _crowding(self, pending):
+    def _crowding(self, nets):
+        """How many terminals of the nets still to come may need each met2 node."""
         crowded = {}
-        for net, accesses in pending:
-            for access in accesses:
-                for node in access.nodes():
-                    crowded[node] = crowded.get(node, 0) + 1
+        for net in nets:
+            for rects in self.terminals[net]:
+                for access in self.accesses(rects):
+                    for node in access.nodes():
+                        crowded[node] = crowded.get(node, 0) + 1
         return crowded
 
-    def _connect(self, net, terminals, pending):
-        wiring = Wiring()
-        options = [[access for access in self.accesses(rects) if self.usable(access, net)] for rects in terminals]
+    def _sites(self, rects, net):
+        """{met2 node: access} over the free accesses of one terminal."""
+        return {node: access for access in self.accesses(rects) if self.usable(access, net)
+                for node in access.nodes()}
+
+    def _connect(self, net, terminals, crowded):
+        """Join the terminals of net, nearest first; None, with nothing claimed, when one fails."""
         if not all(self.accesses(rects) for rects in terminals):
             raise LayoutError(f"a terminal of net {net!r} has no room for a via1 on the router grid")
-        if not all(options):
-            return None
-        others = [(other, accesses) for other, accesses in pending if other != net]
-        crowded = self._crowding(others)
-
-        # first terminal: its own accesses are the tree
-        start = options[0]
-        joined = [0]
-        remaining = list(range(1, len(terminals)))
+        wiring = Wiring()
+        centres = [rects[0].center() for rects in terminals]
+        joined, remaining = [0], list(range(1, len(terminals)))
         while remaining:
-            def distance(index):
-                centre = terminals[index][0].center()
-                return min(abs(centre.x - terminals[other][0].center().x) + abs(centre.y - terminals[other][0].center().y)
-                           for other in joined)
-            index = min(remaining, key=distance)
-            usable = [access for access in options[index] if self.usable(access, net)]
-            targets = {node: access for access in usable for node in access.nodes()}
-            if wiring.nodes:
-                sources = set(wiring.nodes)
-            else:
-                start = [access for access in start if self.usable(access, net)]
-                sources = {node: access for access in start for node in access.nodes()}
+            index = min(remaining, key=lambda index: min(
+                abs(centres[index].x - centres[other].x) + abs(centres[index].y - centres[other].y)
+                for other in joined))
+            targets = self._sites(terminals[index], net)
+            sources = dict.fromkeys(wiring.nodes) if wiring.nodes else self._sites(terminals[0], net)
             path = self._search(net, set(sources), set(targets), crowded)
             if path is None:
-                return wiring, False
+                for node in wiring.nodes:
+                    if self.owner.get(node) == net:
+                        del self.owner[node]
+                return None
             if not wiring.nodes:
-                self._stub(wiring, sources[path[0]], path[0], net)
-            self._stub(wiring, targets[path[-1]], path[-1], net)
-            for before, after in zip(path, path[1:]):
-                wiring.edges.add((before, after))
+                self._stub(wiring, sources[path[0]], net)
+            self._stub(wiring, targets[path[-1]], net)
+            wiring.edges.update(zip(path, path[1:]))
             wiring.nodes.update(path)
             self.claim(path, net)
             joined.append(index)
             remaining.remove(index)
-        return wiring, True
+        return wiring
 
-    def _stub(self, wiring, access, node, net):
+    def _stub(self, wiring, access, net):
         self.claim(access.nodes(), net)
         wiring.nodes.update(access.nodes())
-        wiring.stubs.append((access, node))
+        wiring.stubs.append(access)
 
     def route(self, order=None):
         """Route every net; nets that found no room go first in the next attempt."""
@@ -207,18 +202,12 @@ class Router:
         for _ in range(ATTEMPTS):
             self.owner, self.wiring = {}, {}
             failed = []
-            pending = [(net, [access for rects in self.terminals[net] for access in self.accesses(rects)])
-                       for net in nets]
             for position, net in enumerate(nets):
-                result = self._connect(net, self.terminals[net], pending[position + 1:])
-                if result is None or not result[1]:
+                wiring = self._connect(net, self.terminals[net], self._crowding(nets[position + 1:]))
+                if wiring is None:
                     failed.append(net)
-                    if result is not None:
-                        for node in result[0].nodes:
-                            if self.owner.get(node) == net:
-                                del self.owner[node]
-                    continue
-                self.wiring[net] = result[0]
+                else:
+                    self.wiring[net] = wiring
             if not failed:
                 return
             nets = failed + [net for net in nets if net not in failed]
@@ -232,7 +221,7 @@ class Router:
         via1, via2 = rules.VIA1_SIZE // 2, rules.VIA2_SIZE // 2
         for wiring in self.wiring.values():
             path_nodes = {node for edge in wiring.edges for node in edge}
-            for access, _ in wiring.stubs:
+            for access in wiring.stubs:
                 x = self.x(access.k)
                 low, high = self.y(access.j) - MET2_CAP, self.y(access.j + 1) + MET2_CAP
                 draw(cell, rules.MET2, box(x - MET2_HALF, low, x + MET2_HALF, high))
