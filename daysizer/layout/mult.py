@@ -11,7 +11,7 @@ from daysizer import sizing
 from daysizer.cells import CELLS
 from daysizer.layout import rules
 from daysizer.layout.mos import Device, draw_mos
-from daysizer.layout.rings import RING_WIDTH, draw_ring
+from daysizer.layout.rings import RING_WIDTH, draw_ring, draw_strip
 from daysizer.layout.route import ROW_PITCH, Router
 from daysizer.layout.shapes import LayoutError, RoutingError, box, clearance, draw, merged, moved
 
@@ -71,6 +71,7 @@ WELL_GAP      = 300   # P+ ring to the n-well
 RAIL_OVERLAP  = 200   # rail into the met1 of a ring
 CHANNELS      = 4     # tries with more room between rows when routing fails
 ASPECT        = 1.5
+TAP_LIMIT     = rules.TAP_REACH - 2000   # farthest diffusion from a tap, with margin
 SPACING_LAYERS = (rules.DIFF, rules.POLY, rules.LI, rules.MET1)
 
 
@@ -150,14 +151,76 @@ class Row:
             placed.trans = db.Trans(shift, 0) * placed.trans
 
 
-def stack(rows, channel):
-    """Rows from the bottom up, centred on the first, each clear of those below by channel more."""
-    axis = rows[0].extent[rules.DIFF].center().x
-    for index, row in enumerate(rows):
-        row.shift(axis - row.extent[rules.DIFF].center().x, 0)
-        if index:
-            below = merged(other.extent for other in rows[:index])
-            row.shift(0, rules.snap_up(clearance(below, row.extent, 1)) + channel)
+class TapRow:
+    """Room for a tap strip across the ring, between two rows of devices."""
+
+    placed = ()
+
+    def __init__(self, width):
+        self.strip = box(0, 0, width, RING_WIDTH)
+
+    @property
+    def extent(self):
+        keep_off = self.strip.enlarged(0, DIFF_MARGIN - rules.DIFF_SPACE)
+        return {rules.DIFF: keep_off, rules.LI: self.strip, rules.MET1: self.strip}
+
+    def shift(self, dx, dy):
+        self.strip = self.strip.moved(rules.snap(dx), rules.snap(dy))
+
+    def width(self):
+        return self.strip.width()
+
+    def height(self):
+        return self.extent[rules.DIFF].height()
+
+
+def _place(stacked, row, axis, channel):
+    row.shift(axis - row.extent[rules.DIFF].center().x, 0)
+    if stacked:
+        below = merged(other.extent for other in stacked)
+        row.shift(0, rules.snap_up(clearance(below, row.extent, 1)) + channel)
+
+
+def _uncovered(groups, rows):
+    """Index of the lowest group with diffusion further than TAP_LIMIT from every tap, or None."""
+    inner = ring_inner(rows)
+    taps = [inner.bottom - RING_WIDTH // 2, inner.top + RING_WIDTH // 2]
+    taps += [row.strip.center().y for row in rows if isinstance(row, TapRow)]
+    for index, group in enumerate(groups):
+        diff = merged(row.extent for row in group)[rules.DIFF]
+        below = max(tap for tap in taps if tap <= diff.bottom)
+        above = min(tap for tap in taps if tap >= diff.top)
+        if max(diff.bottom, below + TAP_LIMIT) < min(diff.top, above - TAP_LIMIT):
+            return index
+    return None
+
+
+def stack(groups, channel):
+    """Rows from the bottom up, centred on the first, each clear of those below by channel more.
+
+    The rows of a group stay together. Tap strips go in between groups
+    until every diffusion lies within TAP_LIMIT of a tap, for the latch-up
+    rules.
+    """
+    strips = set()
+    while True:
+        axis = groups[0][0].extent[rules.DIFF].center().x
+        rows = []
+        for index, group in enumerate(groups):
+            if index in strips:
+                strip = TapRow(max(row.width() for row in group))
+                _place(rows, strip, axis, channel)
+                rows.append(strip)
+            for row in group:
+                _place(rows, row, axis, channel)
+                rows.append(row)
+        index = _uncovered(groups, rows)
+        if index is None:
+            return rows
+        place = next((spot for spot in (index, index + 1) if 0 < spot < len(groups) and spot not in strips), None)
+        if place is None:
+            raise LayoutError("no place for a tap strip that keeps the diffusion within the latch-up rules")
+        strips.add(place)
 
 
 def shared_centres(rows):
@@ -232,6 +295,7 @@ class Devices:
 class Plan:
     nmos: list
     pmos: list
+    quads: list
     mirrors: Row
     cascodes: Row
 
@@ -263,9 +327,9 @@ def plan(devices, split_loads, split_ota, channel):
     widest = max(row.width() for row in nmos + pmos)
     for row in nmos + ota:
         row.spread(widest)
-    stack(nmos, channel)
-    stack(pmos, channel)
-    return Plan(nmos, pmos, mirrors, cascodes)
+    nmos_rows = stack([[row] for row in nmos], channel)
+    pmos_rows = stack([[row] for row in ota] + [[cascodes, mirrors]], channel)
+    return Plan(nmos_rows, pmos_rows, quads, mirrors, cascodes)
 
 
 # ----------------------------------------------------------------------------
@@ -304,6 +368,10 @@ def _build(size, channel):
     n_inner = n_inner.moved(dx, dy)
     p_ring = draw_ring(top, p_inner, "ptap")
     n_ring = draw_ring(top, n_inner, "ntap")
+    for rows, inner, kind in ((nmos, p_inner, "ptap"), (pmos, n_inner, "ntap")):
+        for row in rows:
+            if isinstance(row, TapRow):
+                draw_strip(top, inner, row.strip.bottom, kind)
 
     # device instances, named for the tests and for probing
     for row in nmos + pmos:
@@ -312,16 +380,16 @@ def _build(size, channel):
             instance.set_property(NAME_PROPERTY, placed.name)
 
     # supplies straight into the rings
-    for row in nmos:
-        _rails(top, row, p_inner, "vss")
-    for row in pmos:
-        _rails(top, row, n_inner, "vdd")
+    for rows, inner, net in ((nmos, p_inner, "vss"), (pmos, n_inner, "vdd")):
+        for row in rows:
+            if row.placed:
+                _rails(top, row, inner, net)
     for upper, lower in zip(chosen.mirrors.placed, chosen.cascodes.placed):
         _bridge(top, upper.rect("d"), lower.rect("s"))
 
     # ML2 and ML3 stand side by side in each row, so their gates join in li1
     joined = {}
-    for row in nmos[:2]:
+    for row in chosen.quads[:2]:
         left, right = [placed for placed in row.placed if placed.name[:3] in ("ML2", "ML3")]
         _strap(top, left, right)
         joined[left.name] = right

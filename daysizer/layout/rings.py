@@ -11,6 +11,7 @@ from daysizer.layout.shapes import box, cut_row, draw
 
 RING_WIDTH = rules.LICON_SIZE + 2 * rules.LICON_TAP_ONE
 LI_INSET   = rules.LICON_TAP_ONE - rules.LI_LICON_ONE
+HALF_CUT   = rules.LICON_SIZE // 2
 
 
 @dataclasses.dataclass
@@ -61,11 +62,26 @@ def draw_ring(cell, inner, kind):
         if name in ("bottom", "top"):
             low, high = side.left + rules.LICON_TAP_ONE, side.right - rules.LICON_TAP_ONE
             middle = side.center().y
-            cut_row(cell, rules.LICON, low, high, middle - 85, middle + 85, rules.LICON_SIZE, rules.LICON_SPACE)
-            cut_row(cell, rules.MCON, low, high, middle - 85, middle + 85, rules.MCON_SIZE, rules.MCON_SPACE)
+            cut_row(cell, rules.LICON, low, high, middle - HALF_CUT, middle + HALF_CUT, rules.LICON_SIZE, rules.LICON_SPACE)
+            cut_row(cell, rules.MCON, low, high, middle - HALF_CUT, middle + HALF_CUT, rules.MCON_SIZE, rules.MCON_SPACE)
         else:
             low, high = side.bottom + corner, side.top - corner
             middle = side.center().x
-            cut_row(cell, rules.LICON, middle - 85, middle + 85, low, high, rules.LICON_SIZE, rules.LICON_SPACE)
-            cut_row(cell, rules.MCON, middle - 85, middle + 85, low, high, rules.MCON_SIZE, rules.MCON_SPACE)
+            cut_row(cell, rules.LICON, middle - HALF_CUT, middle + HALF_CUT, low, high, rules.LICON_SIZE, rules.LICON_SPACE)
+            cut_row(cell, rules.MCON, middle - HALF_CUT, middle + HALF_CUT, low, high, rules.MCON_SIZE, rules.MCON_SPACE)
     return Ring(inner, outer, sides)
+
+
+def draw_strip(cell, inner, low, kind):
+    """A tap strip across the inside of a ring, from one side to the other."""
+    strip = box(inner.left, low, inner.right, low + RING_WIDTH)
+    draw(cell, rules.TAP, strip)
+    implant = rules.PSDM if kind == "ptap" else rules.NSDM
+    draw(cell, implant, strip.enlarged(0, rules.IMPLANT_DIFF))
+    draw(cell, rules.LI, strip.enlarged(RING_WIDTH - LI_INSET, -LI_INSET))
+    draw(cell, rules.MET1, strip)
+    middle = strip.center().y
+    low_x, high_x = inner.left + rules.LICON_SPACE, inner.right - rules.LICON_SPACE
+    cut_row(cell, rules.LICON, low_x, high_x, middle - HALF_CUT, middle + HALF_CUT, rules.LICON_SIZE, rules.LICON_SPACE)
+    cut_row(cell, rules.MCON, low_x, high_x, middle - HALF_CUT, middle + HALF_CUT, rules.MCON_SIZE, rules.MCON_SPACE)
+    return strip
