@@ -8,12 +8,19 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from daysizer.layout.__main__ import main
-from daysizer.layout.mult import NAME_PROPERTY, PORTS
 from daysizer.layout import rules
+from daysizer.layout.__main__ import main
+from daysizer.layout.mult import NAME_PROPERTY
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "mult.json"
+
+
+def schematic_ports():
+    for line in (ROOT / "templates" / "mult.spice.j2").read_text().splitlines():
+        if line.lower().startswith(".subckt mult "):
+            return line.split()[2:]
+    raise AssertionError("no .subckt mult line in the template")
 
 
 def write_gds(tmp_path, sizing=SIZING):
@@ -53,7 +60,7 @@ def test_one_label_per_port_in_top_cell(layout):
             if shape.is_text():
                 info = layout.get_info(index)
                 texts.append((shape.text.string, (info.layer, info.datatype), shape.text.trans.disp))
-    assert sorted(text for text, _, _ in texts) == sorted(PORTS)
+    assert sorted(text for text, _, _ in texts) == sorted(schematic_ports())
 
     metal_of_label = {label: drawing for drawing, label in rules.LABEL.items()}
     for text, layer, point in texts:
@@ -97,10 +104,11 @@ def rows_of(layout, prefix):
     return [[name for _, name in sorted(row)] for _, row in sorted(rows.items())]
 
 
-def test_ml_quad_in_common_centroid(layout):
-    first, second = rows_of(layout, "ML")
-    assert [name for name in first if not name.startswith("dummy")] == ["ML1.a", "ML2.a", "ML3.a", "ML4.a"]
-    assert [name for name in second if not name.startswith("dummy")] == ["ML4.b", "ML3.b", "ML2.b", "ML1.b"]
+@pytest.mark.parametrize("prefix", ["ML", "MS"])
+def test_quads_in_common_centroid(layout, prefix):
+    first, second = rows_of(layout, prefix)
+    assert [name for name in first if not name.startswith("dummy")] == [f"{prefix}{n}.a" for n in "1234"]
+    assert [name for name in second if not name.startswith("dummy")] == [f"{prefix}{n}.b" for n in "4321"]
     for row in (first, second):
         assert row[0].startswith("dummy") and row[-1].startswith("dummy")
         assert sum(name.startswith("dummy") for name in row) == 2
@@ -128,6 +136,14 @@ def test_odd_ml_fingers_fail(tmp_path, capsys):
     code, out = write_gds(tmp_path, sizing)
     assert code != 0 and not out.exists()
     assert "odd" in capsys.readouterr().err
+
+
+def test_garbled_sizing_fails(tmp_path, capsys):
+    sizing = tmp_path / "garbled.json"
+    sizing.write_text('{"devices": {"ml": ')
+    code, out = write_gds(tmp_path, sizing)
+    assert code != 0 and not out.exists()
+    assert "not a readable JSON sizing file" in capsys.readouterr().err
 
 
 def test_missing_sizing_fails(tmp_path, capsys):
