@@ -36,7 +36,7 @@ def cut_starts(low, high, size, space):
 
 
 def cut_row(cell, layer, x_low, x_high, y_low, y_high, size, space):
-    """A grid of square cuts filling the box; returns the box they cover."""
+    """Square cuts filling the box, and the box that they cover."""
     xs = cut_starts(x_low, x_high, size, space)
     ys = cut_starts(y_low, y_high, size, space)
     for x in xs:
