@@ -267,3 +267,165 @@ The targets of the plan stand as stretch rows of ``signoff/defuzz.toml``:
 weight within 0.97 to 1.03 of the ideal, flatness within 10%, idle current at
 most 3 uA, balance current at most 3.4 nA at ss and triode margin at least
 50 mV.
+
+6 Measured figures
+==================
+
+The figures below come from ``signoff run signoff/defuzz.toml`` on commit
+bd52022, on the netlist that Magic extracts from the layout (parasitic
+capacitance only). The cell measures 22.7 um by 37.6 um (854 um2) and carries
+248 fF of wiring capacitance. The balance bench runs at ss only, where its
+limit is stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - target
+   * - Vx+ at full scale, y = 0.4 V (mV)
+     - 159.1
+     - 159.2
+     - 159.0
+     - 160
+   * - Vx- at c = cz (mV)
+     - 10.7
+     - 11.2
+     - 10.4
+     - 10
+   * - smallest ML margin at y = 0.4 V (mV)
+     - 155.9
+     - 129.7
+     - 177.8
+     - at least 50
+   * - cell current, y = 0.4 V, c = cz / full scale (uA)
+     - 4.47 / 18.6
+     - 3.35 / 11.4
+     - 6.51 / 31.7
+     -
+   * - balance current, c = cz / full scale (nA)
+     -
+     - 84 / 394
+     -
+     - at most 3.4
+   * - effective K at mid-window (uA/V^2)
+     - 196.9
+     - 136.8
+     - 303.3
+     -
+   * - weight at 0.5 / 0.25 / 0.1 of full scale
+     - 0.997 / 0.990 / 0.972
+     - 0.998 / 0.990 / 0.971
+     - 1.004 / 0.999 / 0.981
+     - 0.97 to 1.03
+   * - weight flatness, full / half scale (%)
+     - 10.6 / 11.3
+     - 7.0 / 9.2
+     - 14.0 / 14.8
+     - at most 10
+   * - full-scale weight at the lowest / highest tap (uS)
+     - 31.8 / 26.4
+     - 22.5 / 20.4
+     - 50.3 / 39.5
+     -
+   * - idle current, taps of (0.5, 0.5) (uA)
+     - 8.41
+     - 6.16
+     - 12.49
+     - at most 3
+   * - 1% settling after a step on / off (ns)
+     - 132 / 157
+     - 152 / 190
+     - 108 / 118
+     - at most 100
+
+The hand value of K at tt (197.5 uA/V^2, section 4) and the measured
+196.9 uA/V^2 agree within 0.3%, and ``tests/test_mult_k.py`` holds the
+schematic to it within 15%. The hand idle current at ff (12.6 uA) is within 1%
+of the measured 12.49 uA.
+
+The operating-point and balance benches were also run once outside CI at the
+crossing ss, 1.62 V, -40 C (``signoff sim signoff/defuzz.toml mult_op mult_dc
+--corner ss --at temp=-40``, extracted netlist, same commit). The threshold of
+ML reads 666 mV there, and the figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.62 V, -40 C
+     - target
+   * - Vx+ at full scale / Vx- at cz (mV)
+     - 159.3 / 10.6
+     -
+   * - smallest ML margin at y = 0.4 V (mV)
+     - 10.2
+     - at least 50
+   * - cell current at c = cz / full scale (uA)
+     - 3.43 / 10.1
+     -
+   * - balance current at c = cz / full scale (nA)
+     - 46 / 252
+     - at most 3.4
+
+7 Misses
+========
+
+The cell meets the activation linearity and the triode margin at the three CI
+corners. It misses the rows below, each for a reason that sizing alone does
+not remove at the plan's window.
+
+Weight flatness. The weight follows the mobility term 1/(1 + theta u)^2, which
+the bare device shows by itself (``ml_triode``: 224 to 174 uA/V^2 from the
+lowest to the highest tap at tt, 352 to 261 uA/V^2 at ff). Across a window of
+0.55 V this is 11% to 15% about the mean at any sizing, so the flatness needs
+a narrower window (a lower ALPHA) or a weight that rises with the tap, as
+finding 16 of the design review expects.
+
+Idle current. 2 K Vx0 (u_y + u_sum) plus the loop tails is 12.5 uA at ff. K is
+set by the node conductance of about 20 uS that the plan asks for at ss, Vx0
+by the loop offsets, and the tails by the loop bandwidth, so the 3 uA bound is
+not met by this form.
+
+Balance current. The cascode mirror leaves the output-side device with the
+source-drain voltage of the input side only up to the output resistance of
+the cascodes, which gives 20 nA to 85 nA at ss in the lower half of the
+window. At the top of the ss window ``sum`` comes within 0.23 V of vdd, the
+output cascode leaves saturation and the error reaches 394 nA. A mirror held
+at the same voltage by a loop, or a window with room for the cascode, is left
+to the architecture study.
+
+Triode margin at the cold crossing. At ss, 1.62 V, -40 C the lowest tap of the
+plan's window is only 170 mV above the threshold of ML, so 160 mV of drain
+voltage leaves 10 mV. The window limit of the plan fails there for any useful
+full scale.
+
+Step settling. The drain loops of the starting sizes ring after an activation
+step and take 108 ns to 190 ns to settle within 1% on the extracted netlist,
+against 70 ns to 115 ns on the schematic. The loop bandwidth is set by the
+0.8 uA tails against the cascode gates and their wiring, and a faster loop
+costs idle current.
+
+8 Mismatch and the time of a Monte Carlo run
+============================================
+
+One 40-sample mismatch run of ``mult_lin`` at tt on the extracted netlist
+(``signoff sim signoff/defuzz.toml mult_lin --corner tt --samples 40``,
+commit bd52022) took 2 min 41 s of wall time on 8 cores and 18 min 55 s of
+processor time, about 28 s a sample. On the 2 cores of a CI machine one such
+run takes about 10 minutes, so the CI budget of 60 minutes holds about five
+40-sample runs of a bench of this size besides the rest. The same run on the
+schematic took 45 s of wall time and 4 min 42 s of processor time.
+
+The run also shows the size of the offset problem. With a 50 mV internal
+difference the output current at full scale has a sigma of 0.72 uA against a
+nominal 1.48 uA, and at a tenth of full scale a sigma of 0.64 uA against
+0.14 uA. Most of it is independent of the activation: the loop offsets enter
+each branch as K u dVx at the full overdrive of the branch, and the mirror
+mismatch acts on the common-mode current I1 + I3. Referred to the full-scale
+conductance of the cell (29.5 uS at tt) this is about 22 mV at ``sum`` for one
+active cell, against the 4.2 mV sigma that the plan allows at ``out`` for the
+whole block. The offset bench and the architecture study must start from this
+figure.
