@@ -391,11 +391,12 @@ not met by this form.
 
 Balance current. The cascode mirror leaves the output-side device with the
 source-drain voltage of the input side only up to the output resistance of
-the cascodes, which gives 20 nA to 85 nA at ss in the lower half of the
-window. At the top of the ss window ``sum`` comes within 0.23 V of vdd, the
-output cascode leaves saturation and the error reaches 394 nA. A mirror held
-at the same voltage by a loop, or a window with room for the cascode, is left
-to the architecture study.
+the cascodes. In the middle of the window (0.9 V) the error is 3 nA at c = cz
+and 11 nA at full scale at ss (``balance_cz_mid_na``, ``balance_fs_mid_na``).
+Toward the top of the ss window ``sum`` comes within 0.23 V of vdd, the
+output cascode leaves saturation and the error reaches 85 nA and 394 nA. A
+mirror held at the same voltage by a loop, or a window with room for the
+cascode, is left to the architecture study.
 
 Triode margin at the cold crossing. At ss, 1.62 V, -40 C the lowest tap of the
 plan's window is only 170 mV above the threshold of ML, so 160 mV of drain

@@ -53,6 +53,8 @@ def test_balance_picks_the_largest_current(tmp_path, bias, tilt):
     ends = [abs(bias + tilt * tap(level)) * 1e9 for level in (0.4, 1.4)]
     assert found["balance_cz_na"] == pytest.approx(max(ends), rel=1e-3)
     assert found["balance_fs_na"] == pytest.approx(max(ends), rel=1e-3)
+    middle = abs(bias + tilt * tap(0.9)) * 1e9
+    assert found["balance_cz_mid_na"] == pytest.approx(middle, rel=1e-3)
 
 
 @pytest.mark.parametrize("rise", [2e-6, -2e-6])
