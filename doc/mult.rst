@@ -271,8 +271,8 @@ most 3 uA, balance current at most 3.4 nA at ss and triode margin at least
 6 Measured figures
 ==================
 
-The figures below come from ``signoff run signoff/defuzz.toml`` on commit
-bd52022, on the netlist that Magic extracts from the layout (parasitic
+The figures below come from ``signoff run signoff/defuzz.toml`` in
+``.ci/run`` on a clean clone of commit e399d5d, on the netlist that Magic extracts from the layout (parasitic
 capacitance only). The cell measures 22.7 um by 37.6 um (854 um2) and carries
 248 fF of wiring capacitance. The balance bench runs at ss only, where its
 limit is stated.
@@ -308,6 +308,11 @@ limit is stated.
    * - balance current, c = cz / full scale (nA)
      -
      - 84 / 394
+     -
+     - at most 3.4
+   * - the same at mid-window, 0.9 V (nA)
+     -
+     - 3.0 / 10.4
      -
      - at most 3.4
    * - effective K at mid-window (uA/V^2)
@@ -348,7 +353,8 @@ of the measured 12.49 uA.
 
 The operating-point and balance benches were also run once outside CI at the
 crossing ss, 1.62 V, -40 C (``signoff sim signoff/defuzz.toml mult_op mult_dc
---corner ss --at temp=-40``, extracted netlist, same commit). The threshold of
+--corner ss --at temp=-40``, extracted netlist, commit bd52022, whose cell
+and benches differ from e399d5d only in the two mid-window figures). The threshold of
 ML reads 666 mV there, and the figures are given below.
 
 .. list-table::
@@ -392,7 +398,7 @@ not met by this form.
 Balance current. The cascode mirror leaves the output-side device with the
 source-drain voltage of the input side only up to the output resistance of
 the cascodes. In the middle of the window (0.9 V) the error is 3 nA at c = cz
-and 11 nA at full scale at ss (``balance_cz_mid_na``, ``balance_fs_mid_na``).
+and 10 nA at full scale at ss (``balance_cz_mid_na``, ``balance_fs_mid_na``).
 Toward the top of the ss window ``sum`` comes within 0.23 V of vdd, the
 output cascode leaves saturation and the error reaches 85 nA and 394 nA. A
 mirror held at the same voltage by a loop, or a window with room for the
