@@ -2,7 +2,6 @@
 # test_sizing.py    sizing file reader and netlist writer
 # ============================================================================
 
-import copy
 import json
 import subprocess
 import sys
@@ -75,25 +74,19 @@ def test_missing_operating_value_fails(tmp_path, starting):
         sizing.load(write(tmp_path, starting), GROUPS, OPERATING)
 
 
-@pytest.mark.parametrize("length, passes", [(0.15, True), (0.149, False)])
-def test_length_limit(tmp_path, starting, length, passes):
-    starting["devices"]["ms"]["l"] = length
+@pytest.mark.parametrize("group, values, message", [
+    ("ms", {"l": 0.15}, None),
+    ("ms", {"l": 0.149}, "under the kit"),
+    ("ml", {"w": 0.84, "nf": 2}, None),
+    ("ml", {"w": 0.838, "nf": 2}, "fingers of"),
+])
+def test_kit_limits(tmp_path, starting, group, values, message):
+    starting["devices"][group].update(values)
     path = write(tmp_path, starting)
-    if passes:
+    if message is None:
         sizing.load(path, GROUPS, OPERATING)
     else:
-        with pytest.raises(sizing.SizingError, match="under the kit"):
-            sizing.load(path, GROUPS, OPERATING)
-
-
-@pytest.mark.parametrize("width, passes", [(0.84, True), (0.838, False)])
-def test_finger_width_limit(tmp_path, starting, width, passes):
-    starting["devices"]["ml"].update(w=width, nf=2)
-    path = write(tmp_path, starting)
-    if passes:
-        sizing.load(path, GROUPS, OPERATING)
-    else:
-        with pytest.raises(sizing.SizingError, match="fingers of"):
+        with pytest.raises(sizing.SizingError, match=message):
             sizing.load(path, GROUPS, OPERATING)
 
 
