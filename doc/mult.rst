@@ -1,6 +1,6 @@
-=====================================
+=========================================
 MULT, two-quadrant multiplier of DEFUZZ
-=====================================
+=========================================
 
 1 Design
 ========
@@ -272,8 +272,8 @@ most 3 uA, balance current at most 3.4 nA at ss and triode margin at least
 ==================
 
 The figures below come from ``signoff run signoff/defuzz.toml`` in
-``.ci/run`` on a clean clone of commit e399d5d, on the netlist that Magic extracts from the layout (parasitic
-capacitance only). The cell measures 22.7 um by 37.6 um (854 um2) and carries
+``.ci/run`` on a clean clone of commit e399d5d, on the netlist that Magic
+extracts from the layout (parasitic capacitance only). The cell measures 22.7 um by 37.6 um (854 um2) and carries
 248 fF of wiring capacitance. The balance bench runs at ss only, where its
 limit is stated.
 
@@ -354,8 +354,8 @@ of the measured 12.49 uA.
 The operating-point and balance benches were also run once outside CI at the
 crossing ss, 1.62 V, -40 C (``signoff sim signoff/defuzz.toml mult_op mult_dc
 --corner ss --at temp=-40``, extracted netlist, commit bd52022, whose cell
-and benches differ from e399d5d only in the two mid-window figures). The threshold of
-ML reads 666 mV there, and the figures are given below.
+and benches differ from e399d5d only in the two mid-window figures). The
+threshold of ML reads 666 mV there, and the figures are given below.
 
 .. list-table::
    :header-rows: 1
