@@ -24,11 +24,8 @@ layout: $(LAYOUTS)
 build/netlist/%.spice: templates/%.spice.j2 sizing/%.json daysizer/netlist.py daysizer/sizing.py
 	$(PYTHON) -m daysizer.netlist $* sizing/$*.json $@
 
-build/benches/mult_%.sp: benches/mult_%.sp.j2 benches/_mult_common.j2 sizing/mult.json daysizer/netlist.py
-	$(PYTHON) -m daysizer.netlist mult sizing/mult.json $@ --bench mult_$*
-
-build/benches/ml_%.sp: benches/ml_%.sp.j2 sizing/mult.json daysizer/netlist.py
-	$(PYTHON) -m daysizer.netlist mult sizing/mult.json $@ --bench ml_$*
+build/benches/%.sp: benches/%.sp.j2 benches/_mult_common.j2 sizing/mult.json daysizer/netlist.py
+	$(PYTHON) -m daysizer.netlist mult sizing/mult.json $@ --bench $*
 
 build/gds/%.gds: sizing/%.json $(wildcard daysizer/layout/*.py) daysizer/sizing.py daysizer/cells.py
 	$(PYTHON) -m daysizer.layout $* sizing/$*.json $@

@@ -10,7 +10,6 @@
 alter vc = {{ act }}
 alter vdy = 0.002
 dc vy 0.4 1.4 0.1
-let iplus = vio#branch
 alter vdy = -0.002
 dc vy 0.4 1.4 0.1
 let weight = ({{ "dc%d" % (2 * loop.index - 1) }}.vio#branch - vio#branch) / 0.004

@@ -2,9 +2,16 @@
 # cells.py    device groups and operating values of each cell
 # ============================================================================
 
+from daysizer import sizing
+
 CELLS = {
     "mult": {
         "groups": ("ml", "ms", "ota_tail", "ota_in", "ota_load", "mirror", "cascode"),
         "operating": ("vx0", "vcfs", "ota_tail_a", "cascode_bias_a"),
     },
 }
+
+
+def load(cell, path):
+    spec = CELLS[cell]
+    return sizing.load(path, spec["groups"], spec["operating"])

@@ -8,19 +8,14 @@ from pathlib import Path
 
 import jinja2
 
-from daysizer import sizing
+from daysizer import cells, sizing
 from daysizer.cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_sizing(cell, sizing_path):
-    spec = CELLS[cell]
-    return sizing.load(sizing_path, spec["groups"], spec["operating"])
-
-
 def render(cell, sizing_path, template=None, template_dir=ROOT / "templates"):
-    size = load_sizing(cell, sizing_path)
+    size = cells.load(cell, sizing_path)
     template = template or f"{cell}.spice.j2"
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(template_dir)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from daysizer import sizing
+from daysizer import cells, sizing
 from daysizer.layout import mult
 from daysizer.layout.shapes import LayoutError
 
@@ -21,7 +21,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     builder = BUILDERS[args.cell]
     try:
-        layout = builder.build(builder.load(args.sizing))
+        layout = builder.build(cells.load(args.cell, args.sizing))
     except (sizing.SizingError, LayoutError) as err:
         print(f"layout: {err}", file=sys.stderr)
         return 1

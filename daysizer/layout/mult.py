@@ -7,8 +7,6 @@ import itertools
 
 import klayout.db as db
 
-from daysizer import sizing
-from daysizer.cells import CELLS
 from daysizer.layout import rules
 from daysizer.layout.floorplan import (Row, TapRow, bridge, close_gaps, rails, ring_inner,
                                        shared_centres, stack, strap)
@@ -247,8 +245,3 @@ def _build(size, channel):
     for port, point in labels.items():
         draw(top, rules.LABEL[rules.MET1], db.Text(port, db.Trans(point)))
     return layout
-
-
-def load(path):
-    spec = CELLS["mult"]
-    return sizing.load(path, spec["groups"], spec["operating"])
