@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 DECKS    := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all netlist benches layout test signoff clean
+.PHONY: all netlist benches layout test signoff clean surface-points surface-check model-figures
 
 all: netlist benches layout
 
@@ -29,6 +29,27 @@ build/benches/%.sp: benches/%.sp.j2 benches/_mult_common.j2 sizing/mult.json day
 
 build/gds/%.gds: sizing/%.json $(wildcard daysizer/layout/*.py) daysizer/sizing.py daysizer/cells.py
 	$(PYTHON) -m daysizer.layout $* sizing/$*.json $@
+
+# ----------------------------------------------------------------------------
+# Reference model
+# ----------------------------------------------------------------------------
+
+SURFACE := tests/cases/surface_points.csv
+
+surface-points:
+	$(PYTHON) -m daysizer.surface $(SURFACE)
+
+surface-check:
+	$(PYTHON) -m daysizer.surface build/model/surface_points.csv
+	@diff -u $(SURFACE) build/model/surface_points.csv || \
+	  { echo "surface-check: $(SURFACE) differs from the model; run make surface-points" >&2; exit 1; }
+
+model-figures:
+	$(PYTHON) -m daysizer.model_figures doc/figures
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
 
 test: netlist benches
 	$(PYTHON) -m pytest -q
