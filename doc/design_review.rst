@@ -96,7 +96,12 @@ medium means a row was at risk or a check could not catch what it must.
        surface, a transposed pin map, a stale file or a short grid passed.
      - medium
      - Model held to hand values, regenerated in CI, 121 rows required.
-     - Not built yet (reference model).
+     - Partly built: ``tests/test_model.py`` holds the model to hand values
+       and fails a copy with NB and PB swapped; ``make surface-check`` in CI
+       regenerates the points file and fails on a difference; the reader
+       fails on a 120-row, garbled or off-grid file (``tests/test_surface.py``).
+       The surface bench generator and the transposed-pair case are not
+       built yet (surface bench).
    * - 11
      - Ten three-resistor dividers need 4,000 um2 to 7,000 um2.
      - medium

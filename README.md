@@ -18,8 +18,15 @@ Pass the tests:
     make test
 
 `.ci/run` runs both after installing the Python packages, and prints the
-pending list. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that every failure is on the pending list, which is not a sign-off.
+pending list. Before the tests it runs `make surface-check`, which
+regenerates the surface points of the reference model and fails when the
+committed `tests/cases/surface_points.csv` differs (`make surface-points`
+rewrites it). Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure is on the pending list, which is not
+a sign-off.
+
+The plots of the reference model note are made by `make model-figures`,
+which needs matplotlib (`pip install ".[doc]"`).
 
 ## 2 Requirements
 
@@ -35,10 +42,10 @@ means that every failure is on the pending list, which is not a sign-off.
 
 | path | contents |
 |---|---|
-| `daysizer/` | sizing reader, netlist and bench writer, ngspice runner, layout generators |
+| `daysizer/` | reference model, sizing reader, netlist and bench writer, ngspice runner, layout generators |
 | `sizing/` | committed sizing files, one per cell |
 | `templates/` | Jinja2 SPICE templates of the cells |
 | `benches/` | Jinja2 templates of the ngspice benches |
 | `signoff/` | `defuzz.toml`, the locked limits copy and the pending list |
-| `doc/` | cell notes, design review table |
-| `tests/` | pytest; `tests/cases` holds the inputs written for the tests |
+| `doc/` | cell notes, reference model note, design review table |
+| `tests/` | pytest; `tests/cases` holds the inputs written for the tests, `tests/faults` the deliberate-bug patches |
