@@ -39,12 +39,11 @@ def pair_current(vi, vw, iss, kp):
         raise ModelError(f"pair needs positive Iss and Kp, got {iss} and {kp}")
     d = np.asarray(vi, dtype=float) - vw
     edge = np.sqrt(2 * iss / kp)
+    root = np.sqrt(np.maximum(4 * iss / kp - d**2, 0.0))
+    current = iss - 0.5 * kp * d * root
 
-    # past the edge one side carries the whole tail, and the square root
-    # would go imaginary
-    inside = np.clip(d, -edge, edge)
-    current = iss - 0.5 * kp * inside * np.sqrt(np.maximum(4 * iss / kp - inside**2, 0.0))
-    return np.clip(current, 0.0, 2 * iss)
+    # past the edge one side of the pair carries the whole tail
+    return np.where(d >= edge, 0.0, np.where(d <= -edge, 2 * iss, current))
 
 
 def pair_kp(iss, half_width):
