@@ -33,9 +33,9 @@ def _decimal(value, places=6):
     return f"{round(float(value), places) + 0.0:.{places}f}"
 
 
-def render(mode="variable"):
+def render():
     lines = [FIRST_LINE, ",".join(COLUMNS)]
-    for x1, x2, c, f in model.surface(mode):
+    for x1, x2, c, f in model.surface():
         fields = [f"{x1:.1f}", f"{x2:.1f}", *(_decimal(a) for a in c), _decimal(f)]
         lines.append(",".join(fields))
     return "\n".join(lines) + "\n"
