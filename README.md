@@ -17,16 +17,20 @@ Pass the tests:
 
     make test
 
-`.ci/run` runs both after installing the Python packages, and prints the
-pending list. Before the tests it runs `make surface-check`, which
-regenerates the surface points of the reference model and fails when the
-committed `tests/cases/surface_points.csv` differs (`make surface-points`
-rewrites it). Only a last line of `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failure is on the pending list, which is not
-a sign-off.
+The first of them to run creates a Python environment in `build/venv` and
+installs the packages of `pyproject.toml` into it. Later runs use it as it
+is, `make clean` keeps it and `make distclean` removes it.
+
+`make test` first runs `make surface-check`, which regenerates the surface
+points of the reference model and fails when the committed
+`tests/cases/surface_points.csv` differs (`make surface-points` rewrites
+it). `.ci/run` checks that the command-line tools are on the PATH, then runs
+the two commands above on a clean clone and prints the pending list. Only a
+last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure is on the pending list, which is not a sign-off.
 
 The plots of the reference model note are made by `make model-figures`,
-which needs matplotlib (`pip install ".[doc]"`).
+which adds matplotlib to the environment on its first run.
 
 ## 2 Requirements
 
@@ -35,7 +39,7 @@ which needs matplotlib (`pip install ".[doc]"`).
 | `signoff` | sign-off: DRC, LVS, extraction and the benches on the extracted netlist |
 | ngspice 45 | benches and tests |
 | Magic 8.3, netgen, KLayout | run by `signoff` |
-| Python 3.11 with numpy, scipy, spicelib, jinja2, klayout, pytest | netlist, bench and layout generators, tests |
+| `python3` 3.11 or later with venv | creates `build/venv` with numpy, scipy, spicelib, jinja2, klayout and pytest for the generators and tests |
 | SKY130 PDK in `$PDK_ROOT` (sky130A) | models and rules |
 
 ## 3 Layout of the repository
