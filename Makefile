@@ -27,6 +27,7 @@ all: netlist benches layout
 VENV_STAMP := $(VENV)/.installed
 DOC_STAMP  := $(VENV)/.installed-doc
 PIP        := $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check
+PYPROJECT  := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]
 
 venv: $(VENV_STAMP)
 
@@ -35,14 +36,12 @@ $(VENV_STAMP): pyproject.toml
 	  { echo "venv: $(BOOT_PYTHON) must be Python 3.11 or later with the venv and ensurepip modules" >&2; exit 1; }
 	@echo "venv: installing the packages of pyproject.toml into $(VENV)"
 	$(BOOT_PYTHON) -m venv $(VENV)
-	$(PYTHON) -c 'import tomllib; print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"], sep="\n")' \
-	  > $(VENV)/requirements.txt
+	$(PYTHON) -c '$(PYPROJECT); print(*project["dependencies"], sep="\n")' > $(VENV)/requirements.txt
 	$(PIP) -r $(VENV)/requirements.txt
 	touch $@
 
 $(DOC_STAMP): $(VENV_STAMP)
-	$(PYTHON) -c 'import tomllib; print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["doc"], sep="\n")' \
-	  > $(VENV)/requirements-doc.txt
+	$(PYTHON) -c '$(PYPROJECT); print(*project["optional-dependencies"]["doc"], sep="\n")' > $(VENV)/requirements-doc.txt
 	$(PIP) -r $(VENV)/requirements-doc.txt
 	touch $@
 
