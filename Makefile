@@ -5,17 +5,25 @@
 BOOT_PYTHON ?= python3
 VENV        ?= build/venv
 PYTHON      := $(VENV)/bin/python
-CELLS       := mult
+CELLS       := pair min mult
+DRAWN       := mult
 
 BENCHES  := mult_op mult_dc mult_lin mult_flat mult_idle mult_step ml_triode
+JOBS     ?= $(shell nproc)
+
+# gm/ID tables: DEVICE_PROCESS_TEMP, with m40 for -40 C
+TABLE_NAMES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach process,tt ss ff,\
+                 $(foreach temp,m40 27 85,$(device)_$(process)_$(temp))))
+TABLES      := $(TABLE_NAMES:%=build/gmid/%.npz)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 DECKS    := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all venv netlist benches layout test signoff clean distclean surface-points surface-check model-figures
+.PHONY: all venv tables table-files sizing sizing-check netlist benches layout test signoff \
+        clean distclean surface-points surface-check model-figures
 
-all: netlist benches layout
+all: sizing netlist benches layout
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -45,20 +53,54 @@ $(DOC_STAMP): $(VENV_STAMP)
 	$(PIP) -r $(VENV)/requirements-doc.txt
 	touch $@
 
+# ----------------------------------------------------------------------------
+# gm/ID tables
+# ----------------------------------------------------------------------------
+
+# each table runs in its own folder with one ngspice thread, so the sweeps
+# share the cores through make
+tables:
+	$(MAKE) -j$(JOBS) table-files
+
+table-files: $(TABLES)
+
+build/gmid/%.npz: tables/sweep.sp.j2 daysizer/gmid.py daysizer/spice.py | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.gmid $* $@
+
+# ----------------------------------------------------------------------------
+# Sizing from the tables
+# ----------------------------------------------------------------------------
+
+SIZED := $(foreach cell,$(CELLS),build/sizing/$(cell).json build/sizing/$(cell).predicted.json) \
+         build/sizing/report.md
+
+sizing: tables $(SIZED)
+
+$(SIZED) &: sizing/targets.toml daysizer/sizer.py daysizer/gmid.py $(TABLES) | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.sizer sizing/targets.toml build/sizing
+
+# every prediction against the operating point of its netlist, at tt, ss and ff
+sizing-check: sizing netlist
+	$(PYTHON) -m daysizer.opcheck build/sizing/check.md
+
+# ----------------------------------------------------------------------------
+# Netlists, benches and layouts
+# ----------------------------------------------------------------------------
+
 netlist: $(NETLISTS)
 
 benches: $(DECKS)
 
 layout: $(LAYOUTS)
 
-build/netlist/%.spice: templates/%.spice.j2 sizing/%.json daysizer/netlist.py daysizer/sizing.py | $(VENV_STAMP)
-	$(PYTHON) -m daysizer.netlist $* sizing/$*.json $@
+build/netlist/%.spice: templates/%.spice.j2 build/sizing/%.json daysizer/netlist.py daysizer/sizing.py daysizer/cells.py | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.netlist $* build/sizing/$*.json $@
 
-build/benches/%.sp: benches/%.sp.j2 benches/_mult_common.j2 sizing/mult.json daysizer/netlist.py | $(VENV_STAMP)
-	$(PYTHON) -m daysizer.netlist mult sizing/mult.json $@ --bench $*
+build/benches/%.sp: benches/%.sp.j2 benches/_mult_common.j2 build/sizing/mult.json daysizer/netlist.py | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.netlist mult build/sizing/mult.json $@ --bench $*
 
-build/gds/%.gds: sizing/%.json $(wildcard daysizer/layout/*.py) daysizer/sizing.py daysizer/cells.py | $(VENV_STAMP)
-	$(PYTHON) -m daysizer.layout $* sizing/$*.json $@
+build/gds/%.gds: build/sizing/%.json $(wildcard daysizer/layout/*.py) daysizer/sizing.py daysizer/cells.py | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.layout $* build/sizing/$*.json $@
 
 # ----------------------------------------------------------------------------
 # Reference model
@@ -81,10 +123,10 @@ model-figures: | $(DOC_STAMP)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: surface-check netlist benches
+test: surface-check sizing-check benches
 	$(PYTHON) -m pytest -q
 
-signoff: netlist benches layout
+signoff: sizing netlist benches layout
 	signoff run signoff/defuzz.toml
 
 # clean keeps the Python environment and distclean removes it too.

@@ -6,18 +6,18 @@ Vss   vss   0    0
 * bias legs standing in for CZGEN
 XBP   vbp   vbp  vddb vddb sky130_fd_pr__pfet_01v8 W={{ devices.ota_tail.w }} L={{ devices.ota_tail.l }} nf={{ devices.ota_tail.nf }}
 IBP   vbp   vss  {{ operating.ota_tail_a }}
-XBC   vcp   vcp  vddb vddb sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XBC   vcp   vcp  vddb vddb sky130_fd_pr__pfet_01v8 W={{ operating.cascode_leg_w }} L={{ operating.cascode_leg_l }} nf=1
 IBC   vcp   vss  {{ operating.cascode_bias_a }}
 VCZ   cz    vss  {{ operating.vx0 }}
 
-* divider of the plan's starting window, v' = 0.55 v + 0.38 vdd
+* divider of the sizing window, v' = {{ operating.alpha }} v + {{ operating.tap_offset }} vdd
 * vy is the external consequent, vs the external level of out relative to it,
 * dy the internal difference Vy+ - Vy- added about the two taps
 VY    vy    vss  0.9
 VS    vs    vy   0
 VDY   dy    vss  0
-BYP   yp    vss  V = 0.55*v(vy) + {0.38*vdd} + v(dy)/2
-BSM   sumx  vss  V = 0.55*v(vs) + {0.38*vdd} - v(dy)/2
+BYP   yp    vss  V = {{ operating.alpha }}*v(vy) + {{ '{' }}{{ operating.tap_offset }}*vdd{{ '}' }} + v(dy)/2
+BSM   sumx  vss  V = {{ operating.alpha }}*v(vs) + {{ '{' }}{{ operating.tap_offset }}*vdd{{ '}' }} - v(dy)/2
 VIO   sum   sumx 0
 
 * activation c - cz

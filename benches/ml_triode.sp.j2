@@ -9,9 +9,9 @@ XML   d     g    0    0    sky130_fd_pr__nfet_01v8 W={{ devices.ml.w }} L={{ dev
 * extrapolated from the conductance at the lowest tap
 .control
 let vdd = @vdd[dc]
-let lo  = 0.55 * 0.4 + 0.38 * vdd
-let mid = 0.55 * 0.9 + 0.38 * vdd
-let hi  = 0.55 * 1.4 + 0.38 * vdd
+let lo  = {{ operating.alpha }} * 0.4 + {{ operating.tap_offset }} * vdd
+let mid = {{ operating.alpha }} * 0.9 + {{ operating.tap_offset }} * vdd
+let hi  = {{ operating.alpha }} * 1.4 + {{ operating.tap_offset }} * vdd
 dc vg 0.3 1.7 0.005
 let cond  = -i(vd) / 0.01
 let slope = deriv(cond)

@@ -31,7 +31,7 @@ class SpiceError(Exception):
     pass
 
 
-def compose(deck, corner, includes=()):
+def compose(deck, corner, includes=(), temp=None):
     """Put models, temperature, supply and cell netlists under a deck's title."""
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}, expected one of {sorted(CORNERS)}")
@@ -42,7 +42,7 @@ def compose(deck, corner, includes=()):
             raise SpiceError(f"model file {path} not found")
     title, _, body = deck.partition("\n")
     head = [*MODEL_PARAMS, *(f".include {path}" for path in models),
-            f".temp {point['temp']}",
+            f".temp {point['temp'] if temp is None else temp}",
             f".param vdd = {point['vdd']}"]
     head += [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join([title, *head, body])
@@ -62,14 +62,14 @@ def figures(text):
     return found
 
 
-def run(deck, corner, workdir, includes=(), expect=(), timeout=600):
+def run(deck, corner, workdir, includes=(), expect=(), timeout=600, temp=None):
     """Run a deck in its own folder and return the figures it printed."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice not found on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / "deck.sp").write_text(compose(deck, corner, includes))
+    (workdir / "deck.sp").write_text(compose(deck, corner, includes, temp))
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True,
                               text=True, timeout=timeout)

@@ -10,7 +10,13 @@ from daysizer import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SIZING = ROOT / "sizing" / "mult.json"
+SIZED = ROOT / "build" / "sizing"
+SIZING = SIZED / "mult.json"
+
+# the sizer writes the MULT sizes from the gm/ID tables, so the tests need
+# make sizing to have run first, as make test does
+if not SIZING.is_file():
+    raise pytest.UsageError(f"{SIZING} is missing; run make test, which sizes the cells first")
 
 
 @pytest.fixture

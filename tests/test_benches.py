@@ -11,13 +11,14 @@ from conftest import CASES, SIZING, bench_deck
 from daysizer import spice
 
 VDD = spice.CORNERS["tt"]["vdd"]
-VCFS = json.loads(SIZING.read_text())["operating"]["vcfs"]
+OPERATING = json.loads(SIZING.read_text())["operating"]
+VCFS = OPERATING["vcfs"]
 NEUTRAL = dict(gain=200e-6, slope=0.0, pivot=1.2, bend=0.0, bias=0.0, tilt=0.0,
                base=1e-6, rise=0.0, skew=0.0)
 
 
 def tap(level):
-    return 0.55 * level + 0.38 * VDD
+    return OPERATING["alpha"] * level + OPERATING["tap_offset"] * VDD
 
 
 def run(tmp_path, bench, expect, **values):

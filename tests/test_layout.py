@@ -8,12 +8,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import SIZING
 from daysizer.layout import rules
 from daysizer.layout.__main__ import main
 from daysizer.layout.mult import NAME_PROPERTY
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZING = ROOT / "sizing" / "mult.json"
 
 
 def schematic_ports():

@@ -21,6 +21,16 @@ The first of them to run creates a Python environment in `build/venv` and
 installs the packages of `pyproject.toml` into it. Later runs use it as it
 is, `make clean` keeps it and `make distclean` removes it.
 
+Both commands first build the gm/ID tables (`make tables`, 18 ngspice sweeps
+of nfet_01v8 and pfet_01v8 at tt, ss and ff and at -40 C, 27 C and 85 C,
+run in parallel on every core, into `build/gmid`), and then size the
+membership pair, the min cell and MULT from `sizing/targets.toml`
+(`make sizing`, into `build/sizing` with a report). The netlists, benches and
+layout are made from those sizes. `make test` also runs `make sizing-check`,
+which holds every predicted gm, current and K against the ngspice operating
+point of the same netlist at tt, ss and ff and writes the ratios to
+`build/sizing/check.md`.
+
 `make test` first runs `make surface-check`, which regenerates the surface
 points of the reference model and fails when the committed
 `tests/cases/surface_points.csv` differs (`make surface-points` rewrites
@@ -46,8 +56,9 @@ which adds matplotlib to the environment on its first run.
 
 | path | contents |
 |---|---|
-| `daysizer/` | reference model, sizing reader, netlist and bench writer, ngspice runner, layout generators |
-| `sizing/` | committed sizing files, one per cell |
+| `daysizer/` | reference model, gm/ID tables, sizer and its operating-point check, sizing reader, netlist and bench writer, ngspice runner, layout generators |
+| `tables/` | Jinja2 template of the gm/ID sweep deck |
+| `sizing/` | sizing targets of the cells |
 | `templates/` | Jinja2 SPICE templates of the cells |
 | `benches/` | Jinja2 templates of the ngspice benches |
 | `signoff/` | `defuzz.toml`, the locked limits copy and the pending list |
