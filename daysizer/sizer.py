@@ -192,22 +192,20 @@ def settle(step, start, what):
     raise SizerError(f"{what}: the operating point did not settle")
 
 
-def solve_vgs(table, device, current, vds=None, vsb=0.0):
-    """VGS of a device at a drain current; a diode when vds is None."""
-    density = current / device["w"]
-    vgs = 0.6
-    for _ in range(30):
-        drain = vgs if vds is None else vds
-        found = table.vgs_for("id_w", density, device["l"], finger(device), drain, vsb)
-        if abs(found - vgs) < 1e-5:
-            break
-        vgs = found
-    return found
+def gate_voltage(table, quantity, target, length, width, vds=None, vsb=0.0):
+    """VGS at which a quantity reaches its target; a diode when vds is None."""
+    if vds is not None:
+        return table.vgs_for(quantity, target, length, width, vds, vsb)
+
+    def step(vgs):
+        return table.vgs_for(quantity, target, length, width, vgs, vsb), None
+
+    return settle(step, 0.6, f"diode at {quantity} = {target:.4g}")[0]
 
 
 def bias(table, device, current, vds=None, vsb=0.0):
     """Operating point of a device at a drain current."""
-    vgs = solve_vgs(table, device, current, vds, vsb)
+    vgs = gate_voltage(table, "id_w", current / device["w"], device["l"], finger(device), vds, vsb)
     drain = vgs if vds is None else vds
     args = (device["l"], finger(device), vgs, drain, vsb)
     gm_id = table.lookup("gm_id", *args)
@@ -215,27 +213,24 @@ def bias(table, device, current, vds=None, vsb=0.0):
             "gm_id": gm_id, "vth": table.lookup("vth", *args), "vdsat": table.lookup("vdsat", *args)}
 
 
+def check_finger(name, width):
+    if not gmid.WIDTHS[0] <= width <= gmid.WIDTHS[-1]:
+        raise SizerError(f"{name}: fingers of {width:.3f} um are outside the tables "
+                         f"({gmid.WIDTHS[0]} to {gmid.WIDTHS[-1]} um); change nf or l")
+    return width
+
+
 def size_group(name, group, table, current, vds=None, vsb=0.0):
     """Width of a group that reaches its gm/ID at a current, in whole fingers."""
-    width = 1.0
-    for _ in range(30):
-        drain = vds
-        vgs = 0.6
-        for _ in range(30):
-            drain = vgs if vds is None else vds
-            found = table.vgs_for("gm_id", group["gm_id"], group["l"], width, drain, vsb)
-            if abs(found - vgs) < 1e-5:
-                break
-            vgs = found
-        total = current / table.lookup("id_w", group["l"], width, found, drain, vsb)
-        step = total / group["nf"]
-        if not gmid.WIDTHS[0] <= step <= gmid.WIDTHS[-1]:
-            raise SizerError(f"{name}: fingers of {step:.3f} um are outside the tables "
-                             f"({gmid.WIDTHS[0]} to {gmid.WIDTHS[-1]} um); change nf")
-        if abs(step - width) < 1e-4:
-            break
-        width = step
-    return device_entry(group, max(round(step, 2), gmid.WIDTHS[0]))
+
+    # the finger width moves ID/W a little, so it is iterated
+    def step(width):
+        vgs = gate_voltage(table, "gm_id", group["gm_id"], group["l"], width, vds, vsb)
+        density = table.lookup("id_w", group["l"], width, vgs, vgs if vds is None else vds, vsb)
+        return check_finger(name, current / density / group["nf"]), None
+
+    width, _ = settle(step, 1.0, f"{name} width")
+    return device_entry(group, max(round(width, 2), gmid.WIDTHS[0]))
 
 
 def device_entry(group, finger_width):
@@ -325,10 +320,8 @@ def size_pair(targets, tables):
     devices = {"input": entry, "tail": tail, "load": load}
 
     predictions = Predictions("pair")
-    states = {}
     for corner in CI_CORNERS:
         found = pair_point(tables, corner, devices, targets)
-        states[corner] = found
         for name, key, kind in (("MI", "input", "nfet"), ("MW", "input", "nfet"),
                                 ("MT", "tail", "nfet"), ("ML1", "load", "pfet"),
                                 ("ML2", "load", "pfet"), ("MO", "output", "pfet")):
@@ -338,7 +331,7 @@ def size_pair(targets, tables):
     operating = {"iss": iss, "centre_level": MID + pair["centre"], "half_width": levels["half"],
                  "out": pair["out"], "alpha": targets["window"]["alpha"],
                  "offset": targets["window"]["offset"]}
-    return devices, operating, predictions, states
+    return devices, operating, predictions
 
 
 # ----------------------------------------------------------------------------
@@ -381,17 +374,15 @@ def size_min(targets, tables):
                "pmirror": size_group("pmirror", groups["pmirror"], pfet, full_scale)}
 
     predictions = Predictions("min")
-    states = {}
     for corner in CI_CORNERS:
         found = min_point(tables, corner, devices, full_scale, cell["out"])
-        states[corner] = found
         for name, entry in found.items():
             kind = "pfet" if name.startswith("XP") else "nfet"
             predictions.device(corner, "b_above_a", name.removeprefix("X"), kind, entry)
         predictions.add(corner, "b_above_a", "current", "out", full_scale / 2)
         predictions.add(corner, "a_above_b", "current", "out", full_scale / 2)
     operating = {"full_scale": full_scale, "out": cell["out"]}
-    return devices, operating, predictions, states
+    return devices, operating, predictions
 
 
 # ----------------------------------------------------------------------------
@@ -518,21 +509,16 @@ def size_mult(targets, tables):
     levels = {"low": window["low"], "mid": MID, "high": window["high"]}
 
     # ML: the least full-scale weight over the window reaches the conductance
-    width = 1.0
-    for _ in range(30):
-        trial = device_entry(groups["ml"], width)
-        trial["w"] = groups["ml"]["nf"] * width
+    def step(width):
+        trial = dict(groups["ml"], w=groups["ml"]["nf"] * width)
         weights = {name: ml_conductance(nfet, trial, tap(window, level, vdd), vx0, vcfs)
                    for name, level in levels.items()}
         worst, weight = least(weights)
-        needed = trial["w"] * mult["conductance"] / weight / groups["ml"]["nf"]
-        if not gmid.WIDTHS[0] <= needed <= gmid.WIDTHS[-1]:
-            raise SizerError(f"ml: fingers of {needed:.3f} um are outside the tables; change nf or l")
-        if abs(needed - width) < 1e-4:
-            break
-        width = needed
+        return check_finger("ml", width * mult["conductance"] / weight), worst
+
+    width, worst = settle(step, 1.0, "ml width")
     # round up so that the weight is not below the target
-    ml = device_entry(groups["ml"], math.ceil(needed * 100 - 1e-6) / 100)
+    ml = device_entry(groups["ml"], math.ceil(width * 100 - 1e-6) / 100)
 
     # largest branch current: full scale at the top of the window
     top = tap(window, window["high"], vdd)
@@ -563,14 +549,11 @@ def size_mult(targets, tables):
     everything = dict(devices, cascode_leg=cascode_leg)
 
     predictions = Predictions("mult")
-    states = {}
     for corner in CI_CORNERS:
         active = mult_point(tables, corner, everything, operating, MID, MID, True)
         idle = mult_point(tables, corner, everything, operating, 1.1, 1.4, False)
-        nfet_corner = tables.get("nfet", corner)
         mid = tap(window, MID, POINTS[corner][1])
-        conductance = ml_conductance(nfet_corner, ml, mid, vx0, vcfs)
-        states[corner] = {"active": active, "idle": idle, "k": conductance / vcfs}
+        conductance = ml_conductance(tables.get("nfet", corner), ml, mid, vx0, vcfs)
         for name, entry in active["devices"].items():
             kind = MULT_TYPES.get(name[:2], "pfet")
             predictions.device(corner, "active", name, kind, entry)
@@ -581,7 +564,7 @@ def size_mult(targets, tables):
     study = mult_study(tables, everything, operating, window)
     weakest = ml_conductance(nfet, ml, tap(window, levels[worst], vdd), vx0, vcfs)
     study["sizing"] = {"point": point, "worst_tap": worst, "weight": weakest, "vcp": vcp}
-    return devices, operating, predictions, states, study
+    return devices, operating, predictions, study
 
 
 def mult_study(tables, devices, operating, window):
@@ -626,7 +609,7 @@ def report(targets, results, study):
     lines = ["# Sizing report", "",
              "Written by daysizer.sizer from the gm/ID tables and sizing/targets.toml. Currents",
              "in uA, transconductances in uS, K in uA/V^2, voltages in V.", ""]
-    for cell, (devices, operating, predictions, _) in results.items():
+    for cell, (devices, operating, predictions) in results.items():
         lines += [f"## {cell}", "", f"Sized at {targets[cell]['corner']}.", "",
                   "| group | type | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
         for name, entry in devices.items():
@@ -684,7 +667,7 @@ def run(targets_path, out_dir, tables_root=gmid.TABLES):
     results["mult"] = tuple(mult)
 
     source = Path(targets_path).name
-    for cell, (devices, operating, predictions, _) in results.items():
+    for cell, (devices, operating, predictions) in results.items():
         write_sizing(out_dir / f"{cell}.json", cell, devices, operating, source)
         write_predictions(out_dir / f"{cell}.predicted.json", predictions)
     (out_dir / "report.md").write_text(report(targets, results, study))

@@ -30,7 +30,9 @@ medium means a row was at risk or a check could not catch what it must.
        drain regulators of section 3 below), and the triode margin at
        y = 0.4 V is printed at every corner.
      - Built: ``mult_op`` at tt, ss and ff in CI, and once at ss 1.62 V
-       -40 C outside CI. Crossings other than that one not run yet.
+       -40 C outside CI. The sizer reports the margin from the tables at
+       the three corners and both crossings. The bench has not been run at
+       ff 1.62 V 85 C.
    * - 2
      - The output mirror of a cell at the top of the window has 0.20 V of
        source-drain voltage against 0.90 V on its diode side, an error of
@@ -69,8 +71,10 @@ medium means a row was at risk or a check could not catch what it must.
      - high
      - Cell current modelled as g (2u - dVx) active and 2 K Vx0 (u_y +
        u_sum) idle, budgeted at ff with the ss sizing.
-     - Partly built: ``mult_op`` and ``mult_idle`` print the cell current.
-       The supply figure of the surface bench is not built yet.
+     - Partly built: ``mult_op`` and ``mult_idle`` print the cell current,
+       and the sizer's predicted cell current active and idle is held to the
+       operating point at tt, ss and ff by ``make sizing-check``. The supply
+       figure of the surface bench is not built yet.
    * - 7
      - The cascode holds Vx only to n UT ln of its current ratio, so a rule
        at a quarter of full scale weighs 0.85 of its ideal.
@@ -83,8 +87,10 @@ medium means a row was at risk or a check could not catch what it must.
        the unaveraged offset at single-rule points.
      - medium
      - 70 dB of open-loop gain, theta measured, single-rule offset stated.
-     - Partly built: ``benches/ml_triode.sp.j2`` measures theta of ML and
-       ``tests/test_mult_k.py`` runs it. The gain check is not built yet.
+     - Partly built: ``benches/ml_triode.sp.j2`` measures theta of ML,
+       ``tests/test_mult_k.py`` runs it, and the sizer fits theta from the
+       tables at every corner and crossing (``tests/test_sizer.py`` holds
+       the two within 0.01 /V at tt). The gain check is not built yet.
    * - 9
      - Doubling one shared ML entry leaves the mean unchanged, and cell 5
        carries the 0 V consequent.
@@ -211,6 +217,17 @@ The table below records the changes of the first cell against the plan.
        area and longer channel, or a form whose output current does not
        pass a single mirror.
      - Measured once outside CI, MULT note, section 8. Not a CI row yet.
+   * - M4
+     - Sized from the tables with the loop loads at 4 um, as at the starting
+       sizes, the cell weighed 0.969 of the ideal at a tenth of full scale at
+       ss, below the 0.97 that the starting sizes met. The systematic offset
+       of each drain loop follows the cascode gate voltage through the output
+       conductance of its load.
+     - medium
+     - Loop loads of 8 um in the targets. The weight reads 0.983 at ss. It
+       costs step settling (166 ns to 249 ns against 108 ns to 190 ns) and
+       area (1155 um2 against 854 um2).
+     - Built: ``mult_lin`` in CI. Step and area are stated in the MULT note.
 
 3 Cases of the second review of the plan
 ========================================
@@ -253,3 +270,31 @@ pending rows of those benches stand until they are built.
        scale with y9 = 1.4 V, c1 stepping with y1 = 0.4 V), and the largest
        of the four edges is judged.
      - Not built yet (settle bench, pending defuzz:spec:settling).
+
+4 Found by the sizer
+====================
+
+The table below records what the gm/ID tables showed about cells that are
+sized but not yet drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covering test or run, and where it stands
+   * - S1
+     - The membership pair needs gm/ID = 2 sqrt(2) / w = 20.6 /V for the
+       half-width w = 0.1375 V of eq. 9 on the internal scale, which is
+       moderate inversion. Its slope then follows 1/(n UT), and the set is
+       13% narrower at tt and 24% narrower at ff, -40 C than at ss, 85 C,
+       where it is sized.
+     - medium
+     - Not fixed. Source degeneration of the pair, or a wider internal
+       window for the memberships, is left to the membership cell.
+     - ``make sizing-check`` holds the predicted slope at tt, ss and ff.
+       The membership-shape bench is not built yet.
+

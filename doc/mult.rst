@@ -87,11 +87,14 @@ by bias legs of real devices in the testbenches.
      - supply
      - 1.8 V and ground
 
-3 Starting sizes
-================
+3 Sizes
+=======
 
-The sizes stand in ``sizing/mult.json`` and are rendered into
-``templates/mult.spice.j2`` and the layout. They are listed below.
+The sizes are set by the sizer from the gm/ID tables and
+``sizing/targets.toml`` (gm/ID tables and sizer note, section 4.3), written
+to ``build/sizing/mult.json`` and rendered into ``templates/mult.spice.j2``,
+the benches and the layout. They are listed below with the starting sizes
+of the hand calculation that they replaced.
 
 .. list-table::
    :header-rows: 1
@@ -102,54 +105,69 @@ The sizes stand in ``sizing/mult.json`` and are rendered into
      - W (um)
      - L (um)
      - fingers
+     - starting W / L (um)
    * - ml
      - ML1 to ML4
      - nfet_01v8
-     - 1.0
-     - 1.0
+     - 1.08
+     - 1
      - 2
+     - 1.0 / 1
    * - ms
      - MS1 to MS4
      - nfet_01v8
-     - 8.0
+     - 10.24
      - 0.5
      - 4
+     - 8.0 / 0.5
    * - ota_tail
      - MTP, MTN
      - pfet_01v8
-     - 2.0
-     - 2.0
+     - 2.12
+     - 2
      - 1
+     - 2.0 / 2
    * - ota_in
      - MRP, MA1, MA2, MRN, MA3, MA4
      - pfet_01v8
-     - 4.0
-     - 2.0
+     - 4.18
      - 2
+     - 2
+     - 4.0 / 2
    * - ota_load
      - MDP, MO1, MO2, MDN, MO3, MO4
      - nfet_01v8
-     - 0.5
-     - 4.0
+     - 0.92
+     - 8
      - 1
+     - 0.5 / 4
    * - mirror
      - MP1, MP2
      - pfet_01v8
-     - 40
+     - 34.88
      - 0.5
      - 8
+     - 40 / 0.5
    * - cascode
      - MC1, MC2
      - pfet_01v8
-     - 40
+     - 35.12
      - 0.5
      - 8
+     - 40 / 0.5
 
 The operating values are Vx0 = 10 mV, VCFS = 0.15 V, a loop tail current of
-0.8 uA a side and a cascode bias current of 0.6 uA in the bench bias leg.
+0.8 uA a side and a cascode bias current of 0.6 uA in the bench bias leg
+(pfet_01v8, W = 0.42 um, L = 4 um).
 
 4 Hand calculation
 ==================
+
+The hand calculation below was made for the starting sizes, with ML at one
+square (W/L = 1). The sized ML has 1.08 squares, so K, the branch currents
+and the idle current scale by 1.08. The sizer reports the same figures from
+the tables at every corner and crossing (gm/ID tables and sizer note,
+section 6).
 
 4.1 K
 -----
@@ -272,10 +290,11 @@ most 3 uA, balance current at most 3.4 nA at ss and triode margin at least
 ==================
 
 The figures below come from ``signoff run signoff/defuzz.toml`` in
-``.ci/run`` on a clean clone of commit e399d5d, on the netlist that Magic
-extracts from the layout (parasitic capacitance only). The cell measures 22.7 um by 37.6 um (854 um2) and carries
-248 fF of wiring capacitance. The balance bench runs at ss only, where its
-limit is stated.
+``.ci/run`` on a clean clone of commit ec3663f, with the sizes of section 3,
+on the netlist that Magic extracts from the layout (parasitic capacitance
+only). The cell measures 29.4 um by 39.2 um (1155 um2) and carries 286 fF of
+wiring capacitance. The balance bench runs at ss only, where its limit is
+stated.
 
 .. list-table::
    :header-rows: 1
@@ -286,76 +305,78 @@ limit is stated.
      - ff
      - target
    * - Vx+ at full scale, y = 0.4 V (mV)
-     - 159.1
-     - 159.2
-     - 159.0
+     - 159.5
+     - 159.6
+     - 159.4
      - 160
    * - Vx- at c = cz (mV)
-     - 10.7
-     - 11.2
-     - 10.4
+     - 10.5
+     - 10.8
+     - 10.2
      - 10
    * - smallest ML margin at y = 0.4 V (mV)
-     - 155.9
-     - 129.7
-     - 177.8
+     - 150.9
+     - 122.9
+     - 174.1
      - at least 50
    * - cell current, y = 0.4 V, c = cz / full scale (uA)
-     - 4.47 / 18.6
-     - 3.35 / 11.4
-     - 6.51 / 31.7
-     -
+     - 4.63 / 19.7
+     - 3.43 / 12.1
+     - 6.82 / 33.5
+     - 
    * - balance current, c = cz / full scale (nA)
-     -
-     - 84 / 394
-     -
+     - 
+     - 84 / 433
+     - 
      - at most 3.4
    * - the same at mid-window, 0.9 V (nA)
-     -
-     - 3.0 / 10.4
-     -
+     - 
+     - 2.4 / 11.0
+     - 
      - at most 3.4
    * - effective K at mid-window (uA/V^2)
-     - 196.9
-     - 136.8
-     - 303.3
-     -
+     - 214.7
+     - 151.3
+     - 323.1
+     - 
    * - weight at 0.5 / 0.25 / 0.1 of full scale
-     - 0.997 / 0.990 / 0.972
-     - 0.998 / 0.990 / 0.971
-     - 1.004 / 0.999 / 0.981
+     - 1.000 / 0.996 / 0.985
+     - 1.000 / 0.996 / 0.983
+     - 1.016 / 1.016 / 1.004
      - 0.97 to 1.03
    * - weight flatness, full / half scale (%)
-     - 10.6 / 11.3
-     - 7.0 / 9.2
-     - 14.0 / 14.8
+     - 10.6 / 11.5
+     - 6.4 / 8.4
+     - 14.1 / 14.9
      - at most 10
    * - full-scale weight at the lowest / highest tap (uS)
-     - 31.8 / 26.4
-     - 22.5 / 20.4
-     - 50.3 / 39.5
-     -
+     - 34.5 / 28.8
+     - 24.5 / 22.6
+     - 54.1 / 42.4
+     - 
    * - idle current, taps of (0.5, 0.5) (uA)
-     - 8.41
-     - 6.16
-     - 12.49
+     - 8.87
+     - 6.45
+     - 13.26
      - at most 3
    * - 1% settling after a step on / off (ns)
-     - 132 / 157
-     - 152 / 190
-     - 108 / 118
+     - 197 / 249
+     - 230 / 191
+     - 166 / 231
      - at most 100
 
-The hand value of K at tt (197.5 uA/V^2, section 4) and the measured
-196.9 uA/V^2 agree within 0.3%, and ``tests/test_mult_k.py`` holds the
-schematic to it within 15%. The hand idle current at ff (12.6 uA) is within 1%
-of the measured 12.49 uA.
+The hand value of K at tt (197.5 uA/V^2 a square, section 4, so 213.3 uA/V^2
+for the 1.08 squares of the sized ML) and the measured 214.7 uA/V^2 agree
+within 0.7%, and ``tests/test_mult_k.py`` holds the schematic to it within
+15%. The hand idle current at ff (11.0 uA of branch current at one square,
+11.9 uA at 1.08 squares, and 13.5 uA with the tails) is within 2% of the
+measured 13.26 uA.
 
 The operating-point and balance benches were also run once outside CI at the
 crossing ss, 1.62 V, -40 C (``signoff sim signoff/defuzz.toml mult_op mult_dc
---corner ss --at temp=-40``, extracted netlist, commit bd52022, whose cell
-and benches differ from e399d5d only in the two mid-window figures). The
-threshold of ML reads 666 mV there, and the figures are given below.
+--corner ss --at temp=-40``, extracted netlist, clean clone of commit
+ec3663f). The threshold of ML reads 670 mV there, and the figures are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -364,16 +385,16 @@ threshold of ML reads 666 mV there, and the figures are given below.
      - ss, 1.62 V, -40 C
      - target
    * - Vx+ at full scale / Vx- at cz (mV)
-     - 159.3 / 10.6
+     - 159.6 / 10.4
      -
    * - smallest ML margin at y = 0.4 V (mV)
-     - 10.2
+     - 6.1
      - at least 50
    * - cell current at c = cz / full scale (uA)
-     - 3.43 / 10.1
+     - 3.54 / 10.5
      -
    * - balance current at c = cz / full scale (nA)
-     - 46 / 252
+     - 42 / 361
      - at most 3.4
 
 7 Misses
@@ -390,37 +411,46 @@ lowest to the highest tap at tt, 352 to 261 uA/V^2 at ff). Across a window of
 a narrower window (a lower ALPHA) or a weight that rises with the tap, as
 finding 16 of the design review expects.
 
-Idle current. 2 K Vx0 (u_y + u_sum) plus the loop tails is 12.5 uA at ff. K is
+Idle current. 2 K Vx0 (u_y + u_sum) plus the loop tails is 13.3 uA at ff. K is
 set by the node conductance of about 20 uS that the plan asks for at ss, Vx0
 by the loop offsets, and the tails by the loop bandwidth, so the 3 uA bound is
 not met by this form.
 
 Balance current. The cascode mirror leaves the output-side device with the
 source-drain voltage of the input side only up to the output resistance of
-the cascodes. In the middle of the window (0.9 V) the error is 3 nA at c = cz
-and 10 nA at full scale at ss (``balance_cz_mid_na``, ``balance_fs_mid_na``).
-Toward the top of the ss window ``sum`` comes within 0.23 V of vdd, the
-output cascode leaves saturation and the error reaches 85 nA and 394 nA. A
+the cascodes. In the middle of the window (0.9 V) the error is 2.4 nA at
+c = cz and 11 nA at full scale at ss (``balance_cz_mid_na``,
+``balance_fs_mid_na``). Toward the top of the ss window ``sum`` comes within
+0.23 V of vdd, the output cascode leaves saturation and the error reaches
+84 nA and 433 nA. The sizer predicts the source-drain voltage of the output
+cascode at the top of the window to be -54 mV at ss. A
 mirror held at the same voltage by a loop, or a window with room for the
 cascode, is left to the architecture study.
 
 Triode margin at the cold crossing. At ss, 1.62 V, -40 C the lowest tap of the
-plan's window is only 170 mV above the threshold of ML, so 160 mV of drain
-voltage leaves 10 mV. The window limit of the plan fails there for any useful
+plan's window is only 166 mV above the threshold of ML, so 160 mV of drain
+voltage leaves 6 mV. The window limit of the plan fails there for any useful
 full scale.
 
-Step settling. The drain loops of the starting sizes ring after an activation
-step and take 108 ns to 190 ns to settle within 1% on the extracted netlist,
-against 70 ns to 115 ns on the schematic. The loop bandwidth is set by the
-0.8 uA tails against the cascode gates and their wiring, and a faster loop
+Step settling. The drain loops ring after an activation step and take
+166 ns to 249 ns to settle within 1% on the extracted netlist. At the
+starting sizes they took 108 ns to 190 ns (commit e399d5d). The loop
+bandwidth is set by the 0.8 uA tails against the cascode gates and their
+wiring, and the 8 um loads of the sized cell, which keep the weight at a
+tenth of full scale within its bound (gm/ID tables and sizer note, section
+4.3), add gate capacitance on the reference side of each loop. A faster loop
 costs idle current.
+
+Area. The sized cell measures 1155 um2 against the 1000 um2 that the plan's
+area budget gives a cell. At the starting sizes it measured 854 um2, and
+most of the growth is the 8 um loop loads.
 
 8 Mismatch and the time of a Monte Carlo run
 ============================================
 
 One 40-sample mismatch run of ``mult_lin`` at tt on the extracted netlist
 (``signoff sim signoff/defuzz.toml mult_lin --corner tt --samples 40``,
-commit bd52022) took 2 min 41 s of wall time on 8 cores and 18 min 55 s of
+commit bd52022, at the starting sizes of section 3) took 2 min 41 s of wall time on 8 cores and 18 min 55 s of
 processor time, about 28 s a sample. On the 2 cores of a CI machine one such
 run takes about 10 minutes, so the CI budget of 60 minutes holds about five
 40-sample runs of a bench of this size besides the rest. The same run on the

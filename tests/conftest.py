@@ -2,6 +2,7 @@
 # conftest.py    shared paths and helpers of the tests
 # ============================================================================
 
+import json
 from pathlib import Path
 
 import pytest
@@ -28,3 +29,10 @@ def mult_netlist(tmp_path):
 
 def bench_deck(name, sizing_path=SIZING):
     return netlist.render("mult", sizing_path, f"{name}.sp.j2", ROOT / "benches")
+
+
+def write_json(folder, name, data):
+    path = folder / name
+    path.write_text(json.dumps(data))
+    return path
+

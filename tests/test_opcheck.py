@@ -8,6 +8,7 @@ import shutil
 
 import pytest
 
+from conftest import write_json
 from daysizer import opcheck
 
 CORNERS = ("tt", "ss", "ff")
@@ -15,9 +16,7 @@ PREDICTIONS = opcheck.SIZED / "min.predicted.json"
 
 
 def write(tmp_path, data):
-    path = tmp_path / "min.predicted.json"
-    path.write_text(json.dumps(data))
-    return path
+    return write_json(tmp_path, "min.predicted.json", data)
 
 
 @pytest.fixture

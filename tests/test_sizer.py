@@ -147,7 +147,7 @@ def test_pair_slope_follows_eq_9(tables):
     # Io = Iss - Kp d sqrt(4 Iss/Kp - d^2) / 2 has the slope sqrt(Kp Iss) at its
     # centre, which is sqrt(2) Iss / half-width with Kp = 2 Iss / half-width^2
     targets = sizer.read_targets(TARGETS)
-    _, operating, predictions, _ = sizer.size_pair(targets, tables)
+    _, operating, predictions = sizer.size_pair(targets, tables)
     hand = math.sqrt(2) * operating["iss"] / operating["half_width"]
     slope = next(row["value"] for row in predictions.rows
                  if row["corner"] == targets["pair"]["corner"] and row["name"] == "slope")

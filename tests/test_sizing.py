@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT, SIZING
+from conftest import CASES, ROOT, SIZING, write_json
 from daysizer import netlist, sizing
 from daysizer.cells import CELLS
 
@@ -17,9 +17,7 @@ OPERATING = CELLS["mult"]["operating"]
 
 
 def write(tmp_path, data):
-    path = tmp_path / "mult.json"
-    path.write_text(json.dumps(data))
-    return path
+    return write_json(tmp_path, "mult.json", data)
 
 
 @pytest.fixture
