@@ -12,7 +12,7 @@ CELLS = {
     },
     "pair": {
         "groups": ("input", "tail", "load"),
-        "operating": ("iss", "centre_level", "half_width", "out", "alpha", "offset"),
+        "operating": ("iss", "centre_level", "half_width", "kp", "out", "alpha", "offset"),
     },
     "min": {
         "groups": ("nmirror", "pmirror"),

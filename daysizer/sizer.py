@@ -329,8 +329,8 @@ def size_pair(targets, tables):
         predictions.add(corner, "balance", "k", "slope", found["slope"])
         predictions.add(corner, "balance", "current", "out", iss)
     operating = {"iss": iss, "centre_level": MID + pair["centre"], "half_width": levels["half"],
-                 "out": pair["out"], "alpha": targets["window"]["alpha"],
-                 "offset": targets["window"]["offset"]}
+                 "kp": 2 * iss / levels["half"] ** 2, "out": pair["out"],
+                 "alpha": targets["window"]["alpha"], "offset": targets["window"]["offset"]}
     return devices, operating, predictions
 
 

@@ -34,6 +34,12 @@ The flow is run by make.
      - operating point of each sized netlist against its predictions
      - ``build/sizing/check.md``
 
+The README's two commands run all three. On two cores (``.ci/run`` under
+``taskset -c 0,1`` on a clean clone of commit a8f27fe, empty HOME, the
+tables built from source) the whole of ``.ci/run`` took 328 s, of which the
+tables are the larger part. On eight cores, ``.ci/run`` on a clean clone of
+commit ec3663f took 160 s.
+
 2 Tables
 ========
 
@@ -198,7 +204,8 @@ the PMOS loads are sized at gm/ID = 10.
      - 2
      - 2
 
-Iss is 1 uA. Because the input pair works in moderate inversion, its gm/ID
+Iss is 1 uA, so the Kp of eq. 9 is 2 Iss / w^2 = 105.8 uA/V^2. Because
+the input pair works in moderate inversion, its gm/ID
 and so the width of the set follow the temperature. The predicted slope is
 10.3 uA/V at ss, 85 C (the half-width of eq. 9), 11.8 uA/V at tt and
 13.6 uA/V at ff, -40 C, so the set is 13% narrower at tt and 24% narrower

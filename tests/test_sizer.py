@@ -153,6 +153,7 @@ def test_pair_slope_follows_eq_9(tables):
                  if row["corner"] == targets["pair"]["corner"] and row["name"] == "slope")
     assert slope == pytest.approx(hand, rel=0.01)
     assert operating["half_width"] == pytest.approx(0.55 * 0.25)
+    assert operating["kp"] == pytest.approx(2e-6 / 0.1375 ** 2)
 
 
 def test_table_mobility_fit_matches_the_bench(tmp_path, tables):
