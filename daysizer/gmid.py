@@ -163,11 +163,10 @@ def pack(data, sign):
 
 def build(name, out, workdir=None):
     device, process, temp = parse_name(name)
-    corner = {"tt": "tt", "ss": "ss", "ff": "ff"}[process]
     workdir = Path(workdir or out.parent / "run" / name)
     output = workdir / "table.txt"
     output.unlink(missing_ok=True)
-    spice.run(render(device), corner, workdir, temp=temp, timeout=1800)
+    spice.run(render(device), process, workdir, temp=temp, timeout=1800)
     stored = pack(parse(output), DEVICES[device])
     out.parent.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(out, widths=WIDTHS, lengths=LENGTHS, vsb=VSB, vds=VDS, vgs=VGS,
@@ -179,7 +178,6 @@ def build(name, out, workdir=None):
 # ----------------------------------------------------------------------------
 # Reading and lookup
 # ----------------------------------------------------------------------------
-
 
 class Table:
     """One device at one process and temperature."""
