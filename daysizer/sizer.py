@@ -209,8 +209,8 @@ def bias(table, device, current, vds=None, vsb=0.0):
     drain = vgs if vds is None else vds
     args = (device["l"], finger(device), vgs, drain, vsb)
     gm_id = table.lookup("gm_id", *args)
-    return {"vgs": vgs, "vds": drain, "vsb": vsb, "id": current, "gm": gm_id * current,
-            "gm_id": gm_id, "vth": table.lookup("vth", *args), "vdsat": table.lookup("vdsat", *args)}
+    return {"type": device["type"], "vgs": vgs, "vds": drain, "vsb": vsb, "id": current,
+            "gm": gm_id * current, "gm_id": gm_id, "vth": table.lookup("vth", *args), "vdsat": table.lookup("vdsat", *args)}
 
 
 def check_finger(name, width):
@@ -259,9 +259,9 @@ class Predictions:
         self.rows.append({"corner": corner, "state": state, "kind": kind, "name": name,
                           "value": float(value), **extra})
 
-    def device(self, corner, state, name, kind, point):
-        self.add(corner, state, "id", name, point["id"], type=kind)
-        self.add(corner, state, "gm", name, point["gm"], type=kind)
+    def device(self, corner, state, name, point):
+        self.add(corner, state, "id", name, point["id"], type=point["type"])
+        self.add(corner, state, "gm", name, point["gm"], type=point["type"])
 
 
 # ----------------------------------------------------------------------------
@@ -322,10 +322,9 @@ def size_pair(targets, tables):
     predictions = Predictions("pair")
     for corner in CI_CORNERS:
         found = pair_point(tables, corner, devices, targets)
-        for name, key, kind in (("MI", "input", "nfet"), ("MW", "input", "nfet"),
-                                ("MT", "tail", "nfet"), ("ML1", "load", "pfet"),
-                                ("ML2", "load", "pfet"), ("MO", "output", "pfet")):
-            predictions.device(corner, "balance", name, kind, found[key])
+        for name, key in (("MI", "input"), ("MW", "input"), ("MT", "tail"), ("ML1", "load"),
+                          ("ML2", "load"), ("MO", "output")):
+            predictions.device(corner, "balance", name, found[key])
         predictions.add(corner, "balance", "k", "slope", found["slope"])
         predictions.add(corner, "balance", "current", "out", iss)
     operating = {"iss": iss, "centre_level": MID + pair["centre"], "half_width": levels["half"],
@@ -352,15 +351,15 @@ def min_point(tables, point, devices, full_scale, out):
     node_p = vdd - diode_p["vgs"]
     node_d = diode_d["vgs"]
     return {
-        "XNA1": diode_a,
-        "XNA2": bias(nfet, nmirror, low, node_d),
-        "XNB1": diode_b,
-        "XNB2": bias(nfet, nmirror, high, node_p),
-        "XP1": diode_p,
-        "XP2": bias(pfet, pmirror, high, vdd - node_d),
-        "XP3": bias(pfet, pmirror, high, vdd - out),
-        "XND1": diode_d,
-        "XND2": bias(nfet, nmirror, high - low, out),
+        "NA1": diode_a,
+        "NA2": bias(nfet, nmirror, low, node_d),
+        "NB1": diode_b,
+        "NB2": bias(nfet, nmirror, high, node_p),
+        "P1": diode_p,
+        "P2": bias(pfet, pmirror, high, vdd - node_d),
+        "P3": bias(pfet, pmirror, high, vdd - out),
+        "ND1": diode_d,
+        "ND2": bias(nfet, nmirror, high - low, out),
     }
 
 
@@ -377,8 +376,7 @@ def size_min(targets, tables):
     for corner in CI_CORNERS:
         found = min_point(tables, corner, devices, full_scale, cell["out"])
         for name, entry in found.items():
-            kind = "pfet" if name.startswith("XP") else "nfet"
-            predictions.device(corner, "b_above_a", name.removeprefix("X"), kind, entry)
+            predictions.device(corner, "b_above_a", name, entry)
         predictions.add(corner, "b_above_a", "current", "out", full_scale / 2)
         predictions.add(corner, "a_above_b", "current", "out", full_scale / 2)
     operating = {"full_scale": full_scale, "out": cell["out"]}
@@ -432,7 +430,7 @@ def mult_point(tables, point, devices, operating, y_level, sum_level, active):
     for name, gate, drain in (("ML1", vy, x_plus), ("ML2", vsum, x_plus),
                               ("ML3", vsum, vx0), ("ML4", vy, vx0)):
         current = branch(gate, drain)
-        found[name] = {"vgs": gate, "vds": drain, "vsb": 0.0, "id": current,
+        found[name] = {"type": ml["type"], "vgs": gate, "vds": drain, "vsb": 0.0, "id": current,
                        "gm": nfet.lookup("gm_w", *args, gate, drain) * ml["w"]}
     side_a = found["ML1"]["id"] + found["ML3"]["id"]
     side_sum = found["ML2"]["id"] + found["ML4"]["id"]
@@ -496,9 +494,6 @@ def mult_point(tables, point, devices, operating, y_level, sum_level, active):
             "headroom": headroom}
 
 
-MULT_TYPES = {"ML": "nfet", "MS": "nfet", "MD": "nfet", "MO": "nfet"}
-
-
 def size_mult(targets, tables):
     mult, window = targets["mult"], targets["window"]
     groups = mult["devices"]
@@ -554,9 +549,11 @@ def size_mult(targets, tables):
         idle = mult_point(tables, corner, everything, operating, 1.1, 1.4, False)
         mid = tap(window, MID, POINTS[corner][1])
         conductance = ml_conductance(tables.get("nfet", corner), ml, mid, vx0, vcfs)
+        if "MC2" not in active["devices"]:
+            raise SizerError(f"mult: the output cascode leaves saturation in the middle of the "
+                             f"window at {corner}, so the active state has no prediction for it")
         for name, entry in active["devices"].items():
-            kind = MULT_TYPES.get(name[:2], "pfet")
-            predictions.device(corner, "active", name, kind, entry)
+            predictions.device(corner, "active", name, entry)
         predictions.add(corner, "active", "current", "cell", active["cell"])
         predictions.add(corner, "idle", "current", "cell", idle["cell"])
         predictions.add(corner, "active", "k", "k", conductance / vcfs)
