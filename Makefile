@@ -76,7 +76,7 @@ SIZED := $(foreach cell,$(CELLS),build/sizing/$(cell).json build/sizing/$(cell).
 
 sizing: tables $(SIZED)
 
-$(SIZED) &: sizing/targets.toml daysizer/sizer.py daysizer/gmid.py $(TABLES) | $(VENV_STAMP)
+$(SIZED) &: sizing/targets.toml $(wildcard daysizer/sizer/*.py) daysizer/gmid.py $(TABLES) | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.sizer sizing/targets.toml build/sizing
 
 # every prediction against the operating point of its netlist, at tt, ss and ff

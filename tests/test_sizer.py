@@ -9,6 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT, SIZED, bench_deck
 from daysizer import cells, gmid, sizer, spice
+from daysizer.sizer import mult as mult_sizer
 
 TARGETS = ROOT / "sizing" / "targets.toml"
 
@@ -109,7 +110,7 @@ def test_ml_is_sized_on_its_least_weight(monkeypatch, tables, weak):
     def weight(table, device, level, vx0, vcfs):
         return device["w"] * (20e-6 if abs(level - weak_tap) < 1e-9 else 30e-6)
 
-    monkeypatch.setattr(sizer, "ml_conductance", weight)
+    monkeypatch.setattr(mult_sizer, "ml_conductance", weight)
     devices, *_, study = sizer.size_mult(targets, tables)
     assert study["sizing"]["worst_tap"] == weak
     assert devices["ml"]["w"] == pytest.approx(targets["mult"]["conductance"] / 20e-6, abs=0.02)
