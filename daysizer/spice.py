@@ -15,7 +15,8 @@ MODEL_PARAMS = (".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner
                 ".param process_mc_factor=1", ".param mismatch_factor=1")
 MODEL_FILES = ("continuous/parameters_fet_{process}.spice", "continuous/parameters_res_{rc}.spice",
                "continuous/parameters_cap_{rc}.spice", "continuous/models_global.spice",
-               "continuous/models_fet.spice", "corners/{process}.spice")
+               "continuous/models_fet.spice", "continuous/models_resistors.spice",
+               "continuous/models_capacitors.spice", "corners/{process}.spice")
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.80, "temp": 27,  "rc": "nom"},
@@ -31,7 +32,7 @@ class SpiceError(Exception):
     pass
 
 
-def compose(deck, corner, includes=(), temp=None):
+def compose(deck, corner, includes=(), temp=None, seed=None):
     """Put models, temperature, supply and cell netlists under a deck's title."""
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}, expected one of {sorted(CORNERS)}")
@@ -41,7 +42,11 @@ def compose(deck, corner, includes=(), temp=None):
         if not path.is_file():
             raise SpiceError(f"model file {path} not found")
     title, _, body = deck.partition("\n")
-    head = [*MODEL_PARAMS, *(f".include {path}" for path in models),
+    params = list(MODEL_PARAMS)
+    if seed is not None:
+        params = [line.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") for line in params]
+        params.append(f".option seed={seed}")
+    head = [*params, *(f".include {path}" for path in models),
             f".temp {point['temp'] if temp is None else temp}",
             f".param vdd = {point['vdd']}"]
     head += [f".include {Path(path).resolve()}" for path in includes]
@@ -62,14 +67,20 @@ def figures(text):
     return found
 
 
-def run(deck, corner, workdir, includes=(), expect=(), timeout=600, temp=None):
-    """Run a deck in its own folder and return the figures it printed."""
+def run(deck, corner, workdir, includes=(), expect=(), timeout=600, temp=None, seed=None):
+    """Run a deck in its own folder and return the figures it printed.
+
+    With a seed the kit's device mismatch is switched on, and the seed fixes
+    the draw of every instance, so that one run is one sample.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice not found on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise SpiceError(f"seed must be a whole number of at least 1, found {seed!r}")
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / "deck.sp").write_text(compose(deck, corner, includes, temp))
+    (workdir / "deck.sp").write_text(compose(deck, corner, includes, temp, seed))
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True,
                               text=True, timeout=timeout)

@@ -46,3 +46,34 @@ def test_garbled_figure_line_fails():
 
 def test_later_value_wins():
     assert spice.figures("a = 1\nnoise\na = 2\n") == {"a": 2.0}
+
+
+PAIR = """* pair
+Vg g 0 0.7
+Vd d 0 0.1
+X1 d g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1
+X2 d g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1
+.control
+op
+let ratio = @m.x1.msky130_fd_pr__nfet_01v8[id] / @m.x2.msky130_fd_pr__nfet_01v8[id]
+echo "ratio = $&ratio"
+.endc
+.end
+"""
+
+
+def test_seed_fixes_the_mismatch_draw(tmp_path):
+    nominal = spice.run(PAIR, "tt", tmp_path / "nominal", expect=["ratio"])["ratio"]
+    first = spice.run(PAIR, "tt", tmp_path / "a", seed=7)["ratio"]
+    again = spice.run(PAIR, "tt", tmp_path / "b", seed=7)["ratio"]
+    other = spice.run(PAIR, "tt", tmp_path / "c", seed=8)["ratio"]
+    assert nominal == pytest.approx(1.0, abs=1e-9)
+    assert first == again
+    assert first != pytest.approx(1.0, abs=1e-4)
+    assert other != pytest.approx(first, abs=1e-4)
+
+
+@pytest.mark.parametrize("seed", [0, -3, 2.5, True, "7"])
+def test_bad_seed_fails(tmp_path, seed):
+    with pytest.raises(spice.SpiceError, match="seed"):
+        spice.run(PAIR, "tt", tmp_path, seed=seed)
