@@ -32,7 +32,7 @@ class SpiceError(Exception):
     pass
 
 
-def compose(deck, corner, includes=(), temp=None, seed=None):
+def compose(deck, corner, includes=(), temp=None, seed=None, vdd=None):
     """Put models, temperature, supply and cell netlists under a deck's title."""
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}, expected one of {sorted(CORNERS)}")
@@ -48,7 +48,7 @@ def compose(deck, corner, includes=(), temp=None, seed=None):
         params.append(f".option seed={seed}")
     head = [*params, *(f".include {path}" for path in models),
             f".temp {point['temp'] if temp is None else temp}",
-            f".param vdd = {point['vdd']}"]
+            f".param vdd = {point['vdd'] if vdd is None else vdd}"]
     head += [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join([title, *head, body])
 
@@ -67,11 +67,13 @@ def figures(text):
     return found
 
 
-def run(deck, corner, workdir, includes=(), expect=(), timeout=600, temp=None, seed=None):
+def run(deck, corner, workdir, includes=(), expect=(), timeout=600, temp=None, seed=None,
+        vdd=None):
     """Run a deck in its own folder and return the figures it printed.
 
     With a seed the kit's device mismatch is switched on, and the seed fixes
-    the draw of every instance, so that one run is one sample.
+    the draw of every instance, so that one run is one sample. temp and vdd
+    move a run off its corner to a crossing.
     """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice not found on PATH")
@@ -80,7 +82,7 @@ def run(deck, corner, workdir, includes=(), expect=(), timeout=600, temp=None, s
     if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
         raise SpiceError(f"seed must be a whole number of at least 1, found {seed!r}")
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / "deck.sp").write_text(compose(deck, corner, includes, temp, seed))
+    (workdir / "deck.sp").write_text(compose(deck, corner, includes, temp, seed, vdd))
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True,
                               text=True, timeout=timeout)

@@ -77,3 +77,9 @@ def test_seed_fixes_the_mismatch_draw(tmp_path):
 def test_bad_seed_fails(tmp_path, seed):
     with pytest.raises(spice.SpiceError, match="seed"):
         spice.run(PAIR, "tt", tmp_path, seed=seed)
+
+
+def test_crossing_moves_temperature_and_supply():
+    text = spice.compose("* deck\n.end\n", "ff", temp=85, vdd=1.62)
+    assert ".temp 85" in text and ".param vdd = 1.62" in text
+    assert ".param vdd = 1.98" not in text
