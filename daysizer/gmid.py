@@ -206,7 +206,10 @@ class Table:
             if arrays[key].shape != shape:
                 raise GmidError(f"{path}: {key} has shape {arrays[key].shape}, expected {shape}")
         self.data = {key: np.asarray(arrays[key], dtype=float) for key in STORED}
-        self.data["log_id_w"] = np.log(np.maximum(self.data["id_w"], ID_FLOOR))
+        # ID/VDS is nearly flat in VDS in the linear region, where the grid is
+        # coarse, so ID is interpolated as log(ID/VDS) and not as log(ID)
+        self.data["log_id_vds"] = (np.log(np.maximum(self.data["id_w"], ID_FLOOR))
+                                   - np.log(self.vds)[None, None, None, :, None])
         self._interpolators = {}
 
     def __repr__(self):
@@ -247,7 +250,7 @@ class Table:
         axes = np.broadcast_arrays(-1 / width, vsb, vds, vgs)
         points = np.stack([axis.reshape(-1) for axis in axes], axis=-1)
         if quantity == "id_w":
-            result = np.exp(self._slice("log_id_w", length)(points))
+            result = np.exp(self._slice("log_id_vds", length)(points)) * points[:, 2]
         else:
             result = self._slice(quantity, length)(points)
         result = result.reshape(axes[0].shape)

@@ -232,6 +232,10 @@ def test_lookup_at_the_table_edges(nfet, name, value):
     ("nfet_01v8", 0.53, 1.454, 0.01),
     ("nfet_01v8", 2.0,  0.9,   0.5),
     ("pfet_01v8", 1.0,  0.9,   0.5),
+    # linear region between the VDS grid points
+    ("nfet_01v8", 0.54, 0.7,   0.0175),
+    ("nfet_01v8", 0.54, 1.0,   0.035),
+    ("pfet_01v8", 1.0,  1.2,   0.075),
 ])
 def test_table_matches_a_fresh_operating_point(tmp_path, device, width, vgs, vds):
     sign = gmid.DEVICES[device]

@@ -125,7 +125,8 @@ def read(path):
     return rows
 
 
-def print_rows(name, rows, out=sys.stdout):
+def print_rows(name, rows, out=None):
+    out = out or sys.stdout
     for entry in rows:
         simulated = "hand" if entry["simulated"] is None else f"{entry['simulated']:.4g}"
         verdict = "" if agrees(entry) else "  MISSES PREDICTION"
