@@ -91,13 +91,13 @@ def test_unreadable_row_fails(changes, message):
 
 def test_write_returns_the_misses_and_reads_back(tmp_path):
     good, bad = make(), make(figure="cells_ua", simulated=200.0)
-    assert study.write("supply", [good, bad], tmp_path) == [bad]
+    assert study.write("supply", [good, bad], tmp_path, listed(tmp_path, "")) == [bad]
     assert study.read(tmp_path / "supply.json") == [good, bad]
 
 
 def test_empty_check_fails(tmp_path):
     with pytest.raises(study.StudyError, match="no rows"):
-        study.write("supply", [], tmp_path)
+        study.write("supply", [], tmp_path, listed(tmp_path, ""))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -119,3 +119,61 @@ def test_unreadable_file_fails(tmp_path, text, message):
 def test_printed_line_names_a_miss(capsys):
     study.print_rows("supply", [make(simulated=200.0)])
     assert "MISSES PREDICTION" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+LISTED = """
+[[miss]]
+check  = "supply"
+form   = "planned"
+corner = "ff"
+figure = "amplifier_ua"
+reason = "the model leaves out the output stage"
+"""
+
+
+def listed(tmp_path, text=LISTED):
+    path = tmp_path / "misses.toml"
+    path.write_text(text)
+    return path
+
+
+def test_listed_miss_does_not_fail(tmp_path):
+    miss = make(simulated=200.0)
+    assert study.write("supply", [miss], tmp_path, listed(tmp_path)) == []
+    assert miss["listed_miss"] == "the model leaves out the output stage"
+
+
+@pytest.mark.parametrize("changes", [{"corner": "tt"}, {"figure": "cells_ua"},
+                                     {"form": "pass"}])
+def test_miss_listed_for_another_row_fails(tmp_path, changes):
+    miss = make(simulated=200.0, **changes)
+    assert study.write("supply", [miss], tmp_path, listed(tmp_path)) == [miss]
+
+
+def test_listed_miss_that_agrees_fails(tmp_path):
+    entry = make()
+    assert study.write("supply", [entry], tmp_path, listed(tmp_path)) == [entry]
+
+
+def test_listed_miss_for_every_corner(tmp_path):
+    miss = make(simulated=200.0, corner="ss")
+    path = listed(tmp_path, LISTED.replace('corner = "ff"', 'corner = "*"'))
+    assert study.write("supply", [miss], tmp_path, path) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("[[miss]\n", "not a readable"),
+    (LISTED.replace('reason = "the model leaves out the output stage"\n', ""), "needs exactly"),
+    (LISTED.replace('"ff"', '""'), "needs exactly"),
+])
+def test_unreadable_list_fails(tmp_path, text, message):
+    path = tmp_path / "misses.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(study.StudyError, match=message):
+        study.write("supply", [make()], tmp_path, path)

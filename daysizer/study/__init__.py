@@ -5,10 +5,12 @@
 import json
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 STUDY = ROOT / "build" / "study"
+LISTED = Path(__file__).resolve().parent / "misses.toml"
 
 FORMS = ("planned", "pass")
 ROWS = ("injection", "offset", "spread", "supply", "settling", "surface", "area", "headroom",
@@ -95,16 +97,57 @@ def meets(entry, figure="simulated"):
     return value >= limit["min"]
 
 
-def write(name, rows, folder=STUDY):
-    """Write the rows of one check; returns the rows that miss their prediction."""
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+def read_listed(path=LISTED):
+    """Predictions known to miss their simulation, each with its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: list of known misses not found")
+    try:
+        entries = tomllib.loads(path.read_text()).get("miss", [])
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise StudyError(f"{path}: not a readable TOML file ({err})") from None
+    keys = {"check", "form", "corner", "figure", "reason"}
+    for entry in entries:
+        if not isinstance(entry, dict) or set(entry) != keys or \
+                not all(isinstance(entry[key], str) and entry[key] for key in keys):
+            raise StudyError(f"{path}: a [[miss]] needs exactly {sorted(keys)}, found {entry!r}")
+    return entries
+
+
+def listed_reason(name, entry, listed):
+    for miss in listed:
+        if (miss["check"], miss["form"], miss["figure"]) == (name, entry["form"], entry["figure"]) \
+                and miss["corner"] in (entry["corner"], "*"):
+            return miss["reason"]
+    return None
+
+
+def write(name, rows, folder=STUDY, listed_path=LISTED):
+    """Write the rows of one check; returns the rows that fail it.
+
+    A row fails when its simulation misses the prediction and the miss is not
+    listed, or when a listed miss no longer misses, so that the list is
+    kept to what is true.
+    """
     if not rows:
         raise StudyError(f"{name}: no rows")
     for entry in rows:
         check_row(entry)
+    listed = read_listed(listed_path)
+    failed = []
+    for entry in rows:
+        reason = listed_reason(name, entry, listed)
+        entry["listed_miss"] = reason
+        if agrees(entry) == (reason is not None):
+            failed.append(entry)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.json").write_text(json.dumps({"check": name, "rows": rows}, indent=1) + "\n")
-    return [entry for entry in rows if not agrees(entry)]
+    return failed
 
 
 def read(path):
@@ -129,7 +172,11 @@ def print_rows(name, rows, out=None):
     out = out or sys.stdout
     for entry in rows:
         simulated = "hand" if entry["simulated"] is None else f"{entry['simulated']:.4g}"
-        verdict = "" if agrees(entry) else "  MISSES PREDICTION"
+        reason = entry.get("listed_miss")
+        if agrees(entry):
+            verdict = "  LISTED MISS NO LONGER MISSES" if reason else ""
+        else:
+            verdict = f"  LISTED MISS ({reason})" if reason else "  MISSES PREDICTION"
         print(f"{name}: {entry['form']} {entry['row']} {entry['corner']} {entry['figure']} "
               f"predicted {entry['predicted']:.4g} simulated {simulated} {entry['unit']}"
               f" ({entry['simulation']}){verdict}", file=out)
