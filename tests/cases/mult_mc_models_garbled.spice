@@ -1,0 +1,4 @@
+* mult_mc_models_garbled.spice    matching constant of pfet_01v8 unreadable
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-0x ;  Pmos VT
