@@ -5,7 +5,7 @@
 BOOT_PYTHON ?= python3
 VENV        ?= build/venv
 PYTHON      := $(VENV)/bin/python
-CELLS       := pair min mult
+CELLS       := pair min mult czgen
 DRAWN       := mult
 
 BENCHES  := mult_op mult_dc mult_lin mult_flat mult_idle mult_step ml_triode
@@ -17,11 +17,12 @@ TABLE_NAMES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach process,tt ss ff,\
 TABLES      := $(TABLE_NAMES:%=build/gmid/%.npz)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SURFACE  := tests/cases/surface_points.csv
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 DECKS    := $(BENCHES:%=build/benches/%.sp)
 
 .PHONY: all venv tables table-files sizing sizing-check netlist benches layout test signoff \
-        clean distclean surface-points surface-check model-figures
+        study clean distclean surface-points surface-check model-figures
 
 all: sizing netlist benches layout
 
@@ -71,13 +72,31 @@ build/gmid/%.npz: tables/sweep.sp.j2 daysizer/gmid.py daysizer/spice.py | $(VENV
 # Sizing from the tables
 # ----------------------------------------------------------------------------
 
-SIZED := $(foreach cell,$(CELLS),build/sizing/$(cell).json build/sizing/$(cell).predicted.json) \
+SIZED := $(foreach cell,pair min mult,build/sizing/$(cell).json build/sizing/$(cell).predicted.json) \
          build/sizing/report.md
 
-sizing: tables $(SIZED)
+# cells of the architecture study, sized after MULT from their own targets
+STUDY_CELLS := czgen dividers passcell amp_planned amp_pass
+STUDY_SIZED := $(foreach cell,$(STUDY_CELLS),build/sizing/$(cell).json build/sizing/$(cell).study.json)
+SIZER_CODE  := $(wildcard daysizer/sizer/*.py) daysizer/gmid.py
 
-$(SIZED) &: sizing/targets.toml $(wildcard daysizer/sizer/*.py) daysizer/gmid.py $(TABLES) | $(VENV_STAMP)
+sizing: tables $(SIZED) $(STUDY_SIZED)
+
+$(SIZED) &: sizing/targets.toml $(SIZER_CODE) $(TABLES) | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.sizer sizing/targets.toml build/sizing
+
+build/sizing/czgen.json build/sizing/czgen.study.json &: sizing/czgen.toml $(SIZED) $(SIZER_CODE) | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.sizer.czgen sizing/czgen.toml build/sizing
+
+build/sizing/dividers.json build/sizing/dividers.study.json &: sizing/dividers.toml $(SIZED) $(SIZER_CODE) | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.sizer.dividers sizing/dividers.toml build/sizing
+
+build/sizing/amp_planned.json build/sizing/amp_planned.study.json \
+build/sizing/amp_pass.json build/sizing/amp_pass.study.json &: sizing/amplifier.toml $(SIZED) $(SIZER_CODE) | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.sizer.amplifier sizing/amplifier.toml build/sizing
+
+build/sizing/passcell.json build/sizing/passcell.study.json &: sizing/passcell.toml $(SURFACE) $(SIZER_CODE) $(TABLES) | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.sizer.passcell sizing/passcell.toml build/sizing
 
 # every prediction against the operating point of its netlist, at tt, ss and ff
 sizing-check: sizing netlist
@@ -103,10 +122,22 @@ build/gds/%.gds: build/sizing/%.json $(wildcard daysizer/layout/*.py) daysizer/s
 	$(PYTHON) -m daysizer.layout $* build/sizing/$*.json $@
 
 # ----------------------------------------------------------------------------
-# Reference model
+# Architecture study
 # ----------------------------------------------------------------------------
 
-SURFACE := tests/cases/surface_points.csv
+# each check runs its benches at tt, ss and ff and at the crossings, and
+# fails when a simulation misses its prediction and the miss is not listed
+study: sizing netlist benches
+	$(PYTHON) -m daysizer.study.planned
+	$(PYTHON) -m daysizer.study.mult_mc
+	$(PYTHON) -m daysizer.study.dividers
+	$(PYTHON) -m daysizer.study.amplifier
+	$(PYTHON) -m daysizer.study.passcell
+	$(PYTHON) -m daysizer.study.report build/study/study.md
+
+# ----------------------------------------------------------------------------
+# Reference model
+# ----------------------------------------------------------------------------
 
 surface-points: | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.surface $(SURFACE)
@@ -123,7 +154,7 @@ model-figures: | $(DOC_STAMP)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: surface-check sizing-check benches
+test: surface-check sizing-check benches study
 	$(PYTHON) -m pytest -q
 
 signoff: sizing netlist benches layout

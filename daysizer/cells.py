@@ -18,6 +18,38 @@ CELLS = {
         "groups": ("nmirror", "pmirror"),
         "operating": ("full_scale", "out"),
     },
+    "passcell": {
+        "groups": ("pass", "servo_in", "servo_load", "servo_gain", "servo_tail", "servo_source"),
+        "operating": ("conductance", "full_scale", "vr", "vcm", "alpha", "rlo", "rhi",
+                      "tail_current", "output_current", "capacitor"),
+    },
+    "czgen": {
+        "groups": ("nbias", "sink_tail", "sink_cascode", "tail", "leg", "amplifier", "zero"),
+        "operating": ("ibias", "vx0", "tail_current", "cascode_bias", "amplifier_bias", "zero_w",
+                      "zero_l", "standin_w", "standin_l", "standin_nf"),
+    },
+    "dividers": {
+        "groups": (),
+        "operating": ("width", "unit_length", "units_signal", "units_common", "string_top",
+                      "string_bottom", "pass_units_signal", "pass_units_common",
+                      "pass_string_top", "pass_string_bottom", "alpha", "tap_offset",
+                      "pass_alpha", "pass_vcm"),
+    },
+    "amp_planned": {
+        "groups": ("nbias", "pout", "pair", "tail", "pfold", "fold", "cascode", "pcascode",
+                   "load", "source", "driver"),
+        "operating": ("bias_current", "beta", "resistor_w", "cc_side", "rz_l", "load_side",
+                      "vb_resistance", "vb_decoupling", "step", "node_resistance",
+                      "node_capacitance", "cells_capacitance", "rtop_l", "rbot_l", "ctop_side",
+                      "cbot_side", "tap_offset", "vb_ratio"),
+    },
+    "amp_pass": {
+        "groups": ("nbias", "pout", "pair", "tail", "load", "source", "driver"),
+        "operating": ("bias_current", "beta", "resistor_w", "cc_side", "rz_l", "load_side",
+                      "vb_resistance", "vb_decoupling", "step", "node_resistance",
+                      "node_capacitance", "cells_capacitance", "rtop_l", "rbot_l", "ctop_side",
+                      "cbot_side", "vcm", "vr"),
+    },
 }
 
 

@@ -12,7 +12,7 @@ from daysizer import cells, netlist, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZED = ROOT / "build" / "sizing"
-CHECK_CELLS = ("pair", "min", "mult")
+CHECK_CELLS = ("pair", "min", "mult", "czgen")
 KINDS = ("id", "gm", "k", "current")
 
 # a prediction fails at this factor or more, either way

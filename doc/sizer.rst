@@ -107,8 +107,17 @@ coefficient of ML of 0.242 /V against 0.268 /V from the ``ml_triode``
 bench, and with the terminal values the two agree within 0.01 /V
 (``tests/test_sizer.py``).
 
-ID/W is interpolated as its logarithm, so that weak inversion is exact
-between grid points. A query outside the grid, a missing table, a table cut
+ID/W is interpolated as the logarithm of ID/VDS. Weak inversion is then
+exact between VGS grid points, and the linear region, where ID/VDS is nearly
+flat, stays within 0.5% of a fresh operating point between the coarse VDS
+points. The logarithm of ID alone gave the geometric mean there, 10% low at
+VDS = 17.5 mV between 10 mV and 25 mV, which the table models of the
+architecture study could not carry. In saturation the same interpolation
+bulges by 2% to 3% between VDS points (a pfet_01v8 at ss, L = 1 um, reads
+28.38 uA at 0.25 V between 27.56 uA and 28.06 uA at 0.2 V and 0.3 V). Near
+threshold at ss, where the device saturates between 50 mV and 150 mV, the
+error reaches 5% to 6% with either form of interpolation, which only a finer
+VDS grid would remove. A query outside the grid, a missing table, a table cut
 short and a sweep output with a garbled or non-finite value, a short row or
 a changed header all fail with a message.
 
@@ -127,7 +136,9 @@ a clean clone of commit ec3663f.
      - table
    * - ID/W and gm/W of nfet_01v8 at four points (1 um fingers in weak and
        strong inversion, a 2 um finger in strong inversion and a 0.53 um
-       finger at 10 mV), and of pfet_01v8 at one, tt, 27 C
+       finger at 10 mV), and of pfet_01v8 at one, tt, 27 C, and in the
+       linear region between VDS grid points (nfet_01v8 at 17.5 mV and
+       35 mV, pfet_01v8 at 75 mV)
      - a fresh operating point, gm from 1 mV either side of the gate voltage
      - within 2% at every point
    * - peak gm/ID of nfet_01v8, L = 1 um, tt, 27 C
@@ -438,11 +449,38 @@ balance current is worst.
 At the cold crossing theta reads low because the threshold is high and the
 fit's two taps sit close to it.
 
-7 Not done
+7 Cells of the architecture study
+=================================
+
+The sizer is a package with one module for each cell. The pair, the min
+cell and MULT are sized from ``sizing/targets.toml`` by
+``python -m daysizer.sizer``. The cells of the architecture study have their
+own targets files and commands, listed below, and are described with their
+figures in the DEFUZZ architecture study note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - targets
+     - cells
+   * - ``daysizer.sizer.czgen``
+     - ``sizing/czgen.toml``
+     - CZGEN, the bias and activation-zero cell of the planned form
+   * - ``daysizer.sizer.dividers``
+     - ``sizing/dividers.toml``
+     - the input dividers and reference strings of both forms
+   * - ``daysizer.sizer.amplifier``
+     - ``sizing/amplifier.toml``
+     - the output amplifier of both forms with its feedback network
+   * - ``daysizer.sizer.passcell``
+     - ``sizing/passcell.toml``
+     - one rule of the pass-conductance form, with its servo
+
+8 Not done
 ==========
 
-The sizer does not yet size CZGEN, the output amplifier or the dividers,
-which the architecture study needs. The pair and the min cell are netlists
-only. They have no layout, no signoff bench and no mismatch run, and the
-shape of the pair over its input range is not simulated. The factor-of-2
-check runs on the schematic netlists only.
+The pair and the min cell are netlists only. They have no layout, no
+signoff bench and no mismatch run, and the shape of the pair over its input
+range is not simulated. The factor-of-2 check runs on the schematic
+netlists only.

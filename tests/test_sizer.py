@@ -127,7 +127,7 @@ def test_missing_table_fails(tmp_path):
 
 def test_run_writes_what_make_built(tmp_path):
     sizer.run(TARGETS, tmp_path)
-    for cell in cells.CELLS:
+    for cell in ("pair", "min", "mult"):
         written = json.loads((tmp_path / f"{cell}.json").read_text())
         assert written == json.loads((SIZED / f"{cell}.json").read_text())
         cells.load(cell, tmp_path / f"{cell}.json")

@@ -1,0 +1,2 @@
+* amp_pass_opcheck.sp    operating point of amp_pass against the sizer
+{% include "amp_op.sp.j2" %}

@@ -1,0 +1,805 @@
+# ============================================================================
+# amplifier.py    two-stage Miller output amplifier of both forms
+# ============================================================================
+
+import argparse
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy import signal
+
+from daysizer import cells, gmid, sizing
+from daysizer.sizer.common import (MID, POINTS, Predictions, SizerError, Tables, _group, _value,
+                                   check_finger, device_entry, finger, gate_voltage, settle,
+                                   size_group, write_predictions, write_sizing)
+
+CONFIGURATIONS = ("amp_planned", "amp_pass")
+LEVELS = (0.4, 0.9, 1.4)
+
+COMMON_KEYS = {"window", "bias_current", "load", "layout_factor", "thevenin", "resistor_w",
+               "tap_ratio", "vb_resistance", "vb_decoupling", "step"}
+SHARED_KEYS = {"corner", "tau", "pole_ratio", "compensation", "zero_factor", "node_conductance",
+               "devices"}
+SECTIONS = {
+    "amp_planned": SHARED_KEYS | {"fold_extra", "cascode_room"},
+    "amp_pass":    SHARED_KEYS | {"beta", "vcm", "node_capacitance"},
+}
+# group: (its gm/ID is a target, its width is fixed)
+GROUPS = {
+    "amp_planned": {"nbias": (True, False), "pair": (False, True), "pfold": (True, False),
+                    "cascode": (True, False), "pcascode": (False, False),
+                    "load": (True, False), "driver": (True, False), "pout": (True, False)},
+    "amp_pass":    {"nbias": (True, False), "pair": (False, True), "load": (True, False),
+                    "driver": (True, False), "pout": (True, False)},
+}
+# instances of each sized group, as the template draws them
+INSTANCES = {
+    "amp_planned": {"nbias": ("MB", "MNF", "MNO", "MNC"), "tail": ("MT",),
+                    "pair": ("MIN", "MIP"), "pfold": ("MPF",), "fold": ("MFA", "MFB"),
+                    "cascode": ("MCA", "MCB"), "pcascode": ("MPC",), "load": ("MLA", "MLB"),
+                    "driver": ("MD",), "pout": ("MPO",), "source": ("MS",)},
+    "amp_pass":    {"nbias": ("MB", "MNO"), "pout": ("MPO",), "tail": ("MT",),
+                    "pair": ("MIN", "MIP"), "load": ("MLA", "MLB"), "driver": ("MD",),
+                    "source": ("MS",)},
+}
+
+# ----------------------------------------------------------------------------
+# Kit facts of the passive devices
+# ----------------------------------------------------------------------------
+
+# sky130_fd_pr__res_xhigh_po: body sheet resistance by corner, contact head,
+# length and width reduction. The kit's body is a voltage-dependent resistor,
+# which ngspice turns into a behavioural source that drops the model's
+# temperature coefficients, so the simulated resistance follows the corner only.
+SHEET = {"tt": 2000.0, "ss": 2300.0, "ff": 1700.0}
+HEAD = 188.2
+RES_DL = 0.0592
+RES_DW = 0.056
+# poly to substrate, fF/um2 over W x (L + 2.08), half at each end
+POLY_CAP = 0.106e-15
+# sky130_fd_pr__cap_mim_m3_1: fF/um2 and the growth of each side, by corner
+MIM_AREA = {"tt": 2.0e-15, "ss": 2.23e-15, "ff": 1.78e-15}
+MIM_DW = {"tt": 0.15, "ss": 0.245, "ff": 0.055}
+MIM_MIN = 2.0
+
+# matching constants of the kit, V um, for the threshold of each device
+MATCHING = {"nfet": 3.356e-3, "pfet": 5.856e-3}
+
+# gate-drain overlap of the kit's models, F/um; the tables leave it out
+OVERLAP = {"nfet": 0.245e-15, "pfet": 0.0525e-15}
+
+# drawn area of a device is W x (L + this) for the source and drain strips,
+# times the layout factor of the targets; a resistor adds its heads and
+# spacing, and a MIM plate its enclosure
+STRIPS = 0.7
+RES_SPACE = 0.5
+RES_HEADS = 2.0
+MIM_EDGE = 1.0
+
+
+def resistor_length(value, width):
+    """Drawn length of an xhigh-poly resistor of a nominal value."""
+    head = 2 * HEAD / (width - RES_DW + 1.41)
+    return round((value - head) * (width - RES_DW) / SHEET["tt"] + RES_DL, 2)
+
+
+def resistance(length, width, point):
+    head = 2 * HEAD / (width - RES_DW + 1.41)
+    return SHEET[POINTS[point][0]] * (length - RES_DL) / (width - RES_DW) + head
+
+
+def resistor_end_cap(length, width):
+    return 0.5 * POLY_CAP * (width - RES_DW) * (length + 2.08)
+
+
+def mim_side(value):
+    side = math.sqrt(value / MIM_AREA["tt"]) - MIM_DW["tt"]
+    return round(max(side, MIM_MIN), 2)
+
+
+def mim_cap(side, point):
+    process = POINTS[point][0]
+    return MIM_AREA[process] * (side + MIM_DW[process]) ** 2
+
+
+# ----------------------------------------------------------------------------
+# Targets
+# ----------------------------------------------------------------------------
+
+def read_targets(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizerError(f"{path}: targets file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise SizerError(f"{path}: not a readable TOML file ({err})") from None
+    unknown = set(data) - {"common", *SECTIONS}
+    if unknown:
+        raise SizerError(f"{path}: unknown sections {sorted(unknown)}")
+
+    common = data.get("common")
+    if not isinstance(common, dict):
+        raise SizerError(f"{path.name}: [common] is missing")
+    extra = set(common) - COMMON_KEYS
+    if extra:
+        raise SizerError(f"{path.name}: [common] has unknown keys {sorted(extra)}")
+    targets = {"common": {key: _value(common, key, f"{path.name}: [common]",
+                                      str if key == "window" else float)
+                          for key in sorted(COMMON_KEYS)}}
+
+    for section, keys in SECTIONS.items():
+        where = f"{path.name}: [{section}]"
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise SizerError(f"{where} is missing")
+        extra = set(table) - keys
+        if extra:
+            raise SizerError(f"{where} has unknown keys {sorted(extra)}")
+        entry = {}
+        for key in sorted(keys - {"devices"}):
+            entry[key] = _value(table, key, where, str if key == "corner" else float)
+        if entry["corner"] not in POINTS:
+            raise SizerError(f"{where}.corner: {entry['corner']!r} is not one of {tuple(POINTS)}")
+        devices = table.get("devices")
+        if not isinstance(devices, dict) or set(devices) != set(GROUPS[section]):
+            found = sorted(devices) if isinstance(devices, dict) else None
+            raise SizerError(f"{where}: device groups {found} differ from "
+                             f"{sorted(GROUPS[section])}")
+        entry["devices"] = {}
+        for name, (needs_gm_id, fixed) in GROUPS[section].items():
+            group = _group(devices[name], f"{where}.devices.{name}", needs_gm_id)
+            if fixed and "w" not in group:
+                raise SizerError(f"{where}.devices.{name}: a fixed width w is needed")
+            entry["devices"][name] = group
+        targets[section] = entry
+
+    window_path = path.parent / targets["common"]["window"]
+    if not window_path.is_file():
+        raise SizerError(f"{window_path}: window targets not found")
+    try:
+        window = tomllib.loads(window_path.read_text()).get("window")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise SizerError(f"{window_path}: not a readable TOML file ({err})") from None
+    if not isinstance(window, dict):
+        raise SizerError(f"{window_path.name}: [window] is missing")
+    targets["window"] = {key: _value(window, key, f"{window_path.name}: [window]")
+                         for key in ("alpha", "offset")}
+    return targets
+
+
+# ----------------------------------------------------------------------------
+# Device states
+# ----------------------------------------------------------------------------
+
+def state(table, device, vgs, vds, vsb=0.0, current=None):
+    """Operating values of a device at its terminal voltages (magnitudes)."""
+    args = (device["l"], finger(device), vgs, vds, vsb)
+    density = table.lookup("id_w", *args)
+    current = density * device["w"] if current is None else current
+    found = {"type": device["type"], "vgs": vgs, "vds": vds, "vsb": vsb, "id": current,
+             "gm": table.lookup("gm_id", *args) * current,
+             "gds": table.lookup("gds_id", *args) * current,
+             "vdsat": table.lookup("vdsat", *args), "vth": table.lookup("vth", *args)}
+    for name in ("cgg", "cgs", "cgd", "cdd"):
+        found[name] = table.lookup(f"{name}_w", *args) * device["w"]
+    found["headroom"] = vds - found["vdsat"]
+    step = 0.05 if vsb + 0.05 <= gmid.VSB[-1] else -0.05
+    shifted = table.lookup("vth", device["l"], finger(device), vgs, vds, vsb + step)
+    found["body"] = abs((abs(shifted) - abs(found["vth"])) / step)
+    return found
+
+
+def at_current(table, device, current, vds=None, vsb=0.0):
+    vgs = gate(table, device, current, vds, vsb)
+    return state(table, device, vgs, vgs if vds is None else vds, vsb, current)
+
+
+def gate(table, device, current, vds=None, vsb=0.0):
+    return gate_voltage(table, "id_w", current / device["w"], device["l"], finger(device), vds, vsb)
+
+
+def member(name, diode, current):
+    """Mirror output that repeats the finger of its diode."""
+    fingers = max(1, round(current / (diode["id"] / diode["device"]["nf"])))
+    entry = dict(diode["device"], nf=fingers)
+    entry["w"] = round(fingers * finger(diode["device"]), 2)
+    check_finger(name, finger(entry))
+    return entry
+
+
+def mirror_current(table, device, vgs, vds, vsb=0.0):
+    return table.lookup("id_w", device["l"], finger(device), vgs, vds, vsb) * device["w"]
+
+
+def pair_current(table, device, gm, vds, vsb):
+    """Drain current at which a fixed-width device reaches a transconductance."""
+    grid = np.arange(0.2, 1.6, 0.002)
+    args = (device["l"], finger(device))
+    values = np.asarray(table.lookup("gm_w", *args, grid, vds, vsb)) * device["w"]
+    if not values[0] < gm < values[-1]:
+        raise SizerError(f"pair: gm = {gm * 1e6:.1f} uS is outside the reach of W = "
+                         f"{device['w']} um")
+    vgs = float(np.interp(gm, np.maximum.accumulate(values), grid))
+    return table.lookup("id_w", *args, vgs, vds, vsb) * device["w"]
+
+
+# ----------------------------------------------------------------------------
+# Operating point of a sized amplifier
+# ----------------------------------------------------------------------------
+
+def input_level(sized, point, level):
+    """Internal level of both inputs with out at an external level."""
+    vdd = POINTS[point][1]
+    operating = sized["operating"]
+    if sized["cell"] == "amp_planned":
+        return operating["beta"] * level + operating["tap_offset"] * vdd
+    return operating["vcm"] + operating["beta"] * (level - MID)
+
+
+def reference_level(sized, point):
+    """Reference node of the feedback divider: VB or the pass network's VR."""
+    operating = sized["operating"]
+    if sized["cell"] == "amp_planned":
+        return operating["vb_ratio"] * POINTS[point][1]
+    return operating["vr"]
+
+
+def planned_point(tables, sized, point, level):
+    devices, operating = sized["devices"], sized["operating"]
+    vdd = POINTS[point][1]
+    nfet, pfet = tables.get("nfet", point), tables.get("pfet", point)
+    vcm = input_level(sized, point, level)
+    ib = operating["bias_current"]
+    found = {}
+
+    # bias diodes and legs
+    found["MB"] = at_current(nfet, devices["nbias"], ib)
+    vgs_n = found["MB"]["vgs"]
+    found["MPF"] = at_current(pfet, devices["pfold"], ib)
+    found["MPO"] = at_current(pfet, devices["pout"], ib)
+    found["MPC"] = at_current(pfet, devices["pcascode"], ib)
+    for leg, diode in (("MNF", "MPF"), ("MNO", "MPO"), ("MNC", "MPC")):
+        found[leg] = state(nfet, devices["nbias"], vgs_n, vdd - found[diode]["vgs"], 0.0, ib)
+    vcp = vdd - found["MPC"]["vgs"]
+
+    # output stage: the source sets the current, the driver follows
+    vsd = vdd - level
+    current = mirror_current(pfet, devices["source"], found["MPO"]["vgs"], vsd)
+    found["MS"] = state(pfet, devices["source"], found["MPO"]["vgs"], vsd, 0.0, current)
+    found["MD"] = at_current(nfet, devices["driver"], current, level)
+    out1 = found["MD"]["vgs"]
+
+    # input pair, fold and cascodes, solved for the fold node
+    def fold_step(node_fold):
+        def tail_step(node_tail):
+            tail = mirror_current(nfet, devices["tail"], vgs_n, node_tail)
+            vgs = gate(nfet, devices["pair"], tail / 2, node_fold - node_tail, node_tail)
+            return vcm - vgs, tail
+
+        node_tail, tail = settle(tail_step, 0.2, f"tail node at {point}")
+        fold = mirror_current(pfet, devices["fold"], found["MPF"]["vgs"], vdd - node_fold)
+        branch = fold - tail / 2
+        if branch <= 0:
+            raise SizerError(f"amp_planned: the fold carries less than the pair at {point}")
+        diode = gate(nfet, devices["load"], branch)
+        vsg = gate(pfet, devices["cascode"], branch, node_fold - diode, vdd - node_fold)
+        return vcp + vsg, (node_tail, tail, fold, branch)
+
+    node_fold, (node_tail, tail, fold, branch) = settle(fold_step, vdd - 0.3,
+                                                        f"fold node at {point}")
+    pair = at_current(nfet, devices["pair"], tail / 2, node_fold - node_tail, node_tail)
+    diode = at_current(nfet, devices["load"], branch)
+    found["MT"] = state(nfet, devices["tail"], vgs_n, node_tail, 0.0, tail)
+    found["MIN"] = pair
+    found["MIP"] = dict(pair)
+    for name in ("MFA", "MFB"):
+        found[name] = state(pfet, devices["fold"], found["MPF"]["vgs"], vdd - node_fold, 0.0, fold)
+    found["MLA"] = diode
+    found["MLB"] = state(nfet, devices["load"], diode["vgs"], out1, 0.0, branch)
+    found["MCA"] = at_current(pfet, devices["cascode"], branch, node_fold - diode["vgs"],
+                              vdd - node_fold)
+    found["MCB"] = at_current(pfet, devices["cascode"], branch, node_fold - out1, vdd - node_fold)
+
+    # three bias legs, the fold sources, the output stage and the bias itself
+    return {"devices": found, "supply": 4 * ib + 2 * fold + current}
+
+
+def pass_point(tables, sized, point, level):
+    devices, operating = sized["devices"], sized["operating"]
+    vdd = POINTS[point][1]
+    nfet, pfet = tables.get("nfet", point), tables.get("pfet", point)
+    vcm = input_level(sized, point, level)
+    ib = operating["bias_current"]
+    found = {}
+
+    found["MB"] = at_current(nfet, devices["nbias"], ib)
+    found["MPO"] = at_current(pfet, devices["pout"], ib)
+    found["MNO"] = state(nfet, devices["nbias"], found["MB"]["vgs"], vdd - found["MPO"]["vgs"],
+                         0.0, ib)
+    vgs_p = found["MPO"]["vgs"]
+
+    vsd = vdd - level
+    current = mirror_current(pfet, devices["source"], vgs_p, vsd)
+    found["MS"] = state(pfet, devices["source"], vgs_p, vsd, 0.0, current)
+    found["MD"] = at_current(nfet, devices["driver"], current, level)
+    out1 = found["MD"]["vgs"]
+
+    # the load diode sits at the drain of the pair, which is solved with the
+    # source node of the pair
+    def source_step(node_source):
+        tail = mirror_current(pfet, devices["tail"], vgs_p, vdd - node_source)
+        diode = gate(nfet, devices["load"], tail / 2)
+        vsg = gate(pfet, devices["pair"], tail / 2, node_source - diode, vdd - node_source)
+        return vcm + vsg, (tail, diode)
+
+    node_source, (tail, diode) = settle(source_step, vdd - 0.3, f"source node at {point}")
+    diode = at_current(nfet, devices["load"], tail / 2)
+    pair = at_current(pfet, devices["pair"], tail / 2, node_source - diode["vgs"],
+                      vdd - node_source)
+    found["MT"] = state(pfet, devices["tail"], vgs_p, vdd - node_source, 0.0, tail)
+    found["MIN"] = pair
+    found["MIP"] = at_current(pfet, devices["pair"], tail / 2, node_source - out1,
+                              vdd - node_source)
+    found["MLA"] = diode
+    found["MLB"] = state(nfet, devices["load"], diode["vgs"], out1, 0.0, tail / 2)
+
+    # one bias leg, the tail, the output stage and the bias itself
+    return {"devices": found, "supply": 2 * ib + tail + current}
+
+
+def operating_point(tables, sized, point, level):
+    if sized["cell"] == "amp_planned":
+        return planned_point(tables, sized, point, level)
+    return pass_point(tables, sized, point, level)
+
+
+# ----------------------------------------------------------------------------
+# Small-signal model
+# ----------------------------------------------------------------------------
+
+def network(sized, point):
+    """Feedback network values at a point: resistors, capacitors and loads."""
+    operating = sized["operating"]
+    width = operating["resistor_w"]
+    top, bottom = operating["rtop_l"], operating["rbot_l"]
+    return {"rtop": resistance(top, width, point), "rbot": resistance(bottom, width, point),
+            "ctop": mim_cap(operating["ctop_side"], point),
+            "cbot": mim_cap(operating["cbot_side"], point),
+            "load": mim_cap(operating["load_side"], point),
+            "cc": mim_cap(operating["cc_side"], point),
+            "rz": resistance(operating["rz_l"], width, point),
+            "ends": {name: resistor_end_cap(length, width)
+                     for name, length in (("top", top), ("bottom", bottom))}}
+
+
+def input_capacitance(entry, device):
+    """Gate load of one input in closed loop, where the source follows the gate
+    short of the body effect."""
+    bootstrapped = entry["cgs"] / (1 + entry["body"])
+    return entry["cgg"] - bootstrapped + OVERLAP[device["type"]] * device["w"]
+
+
+def model(tables, sized, point, level):
+    """Loop gain and closed-loop figures of the linearised amplifier."""
+    found = operating_point(tables, sized, point, level)
+    devices = found["devices"]
+    parts = network(sized, point)
+    operating = sized["operating"]
+    beta = operating["beta"]
+    pair, driver, source = devices["MIP"], devices["MD"], devices["MS"]
+    load_in, load_out = devices["MLA"], devices["MLB"]
+
+    if sized["cell"] == "amp_planned":
+        fold, cascode = devices["MFB"], devices["MCB"]
+        upper = cascode["gm"] / (cascode["gds"] * (fold["gds"] + pair["gds"]))
+        first = 1 / (load_out["gds"] + 1 / upper)
+        node1 = driver["cgg"] + load_out["cdd"] + cascode["cdd"]
+        fold_cap = pair["cdd"] + fold["cdd"] + cascode["cgg"] - cascode["cgd"]
+        poles_extra = [cascode["gm"] / fold_cap]
+        mirror_cap = load_in["cgg"] + load_out["cgg"] + devices["MCA"]["cdd"]
+    else:
+        first = 1 / (pair["gds"] + load_out["gds"])
+        node1 = driver["cgg"] + load_out["cdd"] + pair["cdd"]
+        poles_extra = []
+        mirror_cap = load_in["cgg"] + load_out["cgg"] + devices["MIN"]["cdd"]
+    mirror = load_in["gm"] / mirror_cap
+
+    # driven at one input, half of the signal passes the source node of the
+    # pair, whose gate-source capacitances set a doublet like the mirror's
+    source_node = 2 * pair["gm"] / (2 * pair["cgs"] + devices["MT"]["cdd"])
+
+    # the non-inverting input hangs on the summing node's resistance, so it
+    # follows the source node through its gate-source capacitance
+    node_cap = operating["cells_capacitance"] + input_capacitance(pair, sized["devices"]["pair"])
+    input_zero = 1 / (operating["node_resistance"] * node_cap)
+    input_pole = 1 / (operating["node_resistance"] * (node_cap + pair["cgs"] / 2))
+
+    tap = tap_capacitance(devices["MIN"], sized["devices"]["pair"], parts)
+    total = parts["ctop"] + parts["cbot"] + tap
+    network_load = parts["ctop"] * (total - parts["ctop"]) / total + parts["ends"]["top"]
+    # the tap kicks the reference node through Cbot, and out carries the kick
+    # times (1 - beta) / beta until the decoupling recovers it
+    divider = {"error": beta * total / parts["ctop"] - 1, "tau": parts["rtop"] * parts["ctop"],
+               "kick": (1 - beta) * parts["cbot"] / (parts["cbot"] + operating["vb_decoupling"]),
+               "recovery": operating["vb_resistance"] * (parts["cbot"] +
+                                                         operating["vb_decoupling"])}
+    node2 = parts["load"] + driver["cdd"] + source["cdd"] + network_load
+    second = 1 / (driver["gds"] + source["gds"])
+    gain1, gain2 = pair["gm"] * first, driver["gm"] * second
+    cc, rz, gm2 = parts["cc"], parts["rz"], driver["gm"]
+
+    dominant = 1 / (first * (node1 + cc * (1 + gain2)) + second * (node2 + cc))
+    second_pole = gm2 * cc / (node1 * node2 + cc * (node1 + node2))
+    zero = 1 / (cc * (rz - 1 / gm2))
+    poles = [dominant, second_pole, 1 / (rz * node1), *poles_extra, mirror, source_node,
+             input_pole]
+    numerator = [1.0]
+    for factor in (zero, 2 * mirror, 2 * source_node, input_zero):
+        numerator = np.polymul(numerator, [1 / factor, 1])
+    denominator = np.array([1.0])
+    for pole in poles:
+        denominator = np.polymul(denominator, [1 / pole, 1])
+    loop_dc = beta * gain1 * gain2
+
+    frequencies = np.logspace(3, 10, 4000)
+    response = loop_dc * np.polyval(numerator, 2j * np.pi * frequencies) / \
+        np.polyval(denominator, 2j * np.pi * frequencies)
+    magnitude = np.abs(response)
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0 or below[0] == 0:
+        raise SizerError(f"{sized['cell']}: no unity-gain crossing at {point}")
+    index = below[0]
+    ugf = float(np.interp(0, -np.log(magnitude[index - 1:index + 1]),
+                          frequencies[index - 1:index + 1]))
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    margin = 180 + float(np.interp(ugf, frequencies, phase))
+
+    closed = (np.polymul(numerator, [loop_dc / beta]),
+              np.polyadd(denominator, np.polymul(numerator, [loop_dc])))
+    return {"point": found, "parts": parts, "gain_db": 20 * math.log10(gain1 * gain2),
+            "gain1": gain1, "gain2": gain2, "ugf": ugf, "margin": margin, "closed": closed,
+            "node1": node1, "node2": node2, "poles": poles, "zero": zero, "divider": divider}
+
+
+def tap_capacitance(entry, device, parts):
+    return input_capacitance(entry, device) + parts["ends"]["top"] + parts["ends"]["bottom"]
+
+
+def step_figures(closed, node_tau, step, divider):
+    """Time constant, 1% settling and the error left at 100 ns of a step.
+
+    The capacitive ratio of the divider misses the resistive one where the
+    tap capacitance has moved from its value at the compensation point, and
+    out then carries that part of the step, decaying with Rtop Ctop. The kick
+    of the reference node decays with its own decoupling.
+    """
+    numerator, denominator = closed
+    time = np.linspace(0, 600e-9, 6001)
+    mismatch = 1 + divider["error"] * np.exp(-time / divider["tau"]) \
+        - divider["kick"] * np.exp(-time / divider["recovery"])
+    _, small = signal.step((numerator, denominator), T=time)
+    small = small * mismatch
+    final = small[-1]
+    tau = float(np.interp(0.632 * final, np.maximum.accumulate(small), time))
+    if node_tau > 0:
+        denominator = np.polymul(denominator, [node_tau, 1])
+    _, response = signal.step((numerator, denominator), T=time)
+    response = response * mismatch
+    error = np.abs(response / response[-1] - 1) * step
+    outside = np.flatnonzero(error > 0.01 * step)
+    settling = float(time[outside[-1] + 1]) if outside.size else 0.0
+    residue = float(np.interp(100e-9, time, error))
+    return {"tau": tau, "settling": settling, "residue": residue}
+
+
+def pelgrom(device):
+    """Threshold sigma of one device from the kit's matching term."""
+    area = device["w"] * device["l"]
+    sigma = MATCHING[device["type"]] / math.sqrt(area)
+    if device["type"] == "nfet":
+        length, width = device["l"], device["w"]
+        sigma *= (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * \
+            (0.001 * 56 / (width * length) + 0.999)
+    return sigma
+
+
+def offset_sigma(sized, found):
+    """Input offset sigma; the kit draws threshold mismatch only."""
+    devices = found["devices"]
+    sizes = sized["devices"]
+    gm = devices["MIP"]["gm"]
+    terms = [(1.0, sizes["pair"]), (devices["MLB"]["gm"] / gm, sizes["load"])]
+    if sized["cell"] == "amp_planned":
+        terms.append((devices["MFB"]["gm"] / gm, sizes["fold"]))
+    return math.sqrt(sum(2 * (weight * pelgrom(device)) ** 2 for weight, device in terms))
+
+
+def area(sized, factor):
+    """Drawn area of the amplifier's devices, compensation included."""
+    count = 0.0
+    for group, names in INSTANCES[sized["cell"]].items():
+        device = sized["devices"][group]
+        count += len(names) * device["w"] * (device["l"] + STRIPS)
+    operating = sized["operating"]
+    rz = resistor_area(operating["rz_l"], operating["resistor_w"])
+    return factor * (count + rz) + mim_area(operating["cc_side"])
+
+
+def resistor_area(length, width):
+    return (width + RES_SPACE) * (length + RES_HEADS)
+
+
+def mim_area(side):
+    return (side + MIM_EDGE) ** 2
+
+
+def network_area(sized, factor):
+    operating = sized["operating"]
+    width = operating["resistor_w"]
+    resistors = sum(resistor_area(operating[key], width) for key in ("rtop_l", "rbot_l"))
+    capacitors = sum(mim_area(operating[key]) for key in ("ctop_side", "cbot_side"))
+    return factor * resistors + capacitors, resistors, capacitors
+
+
+def squares(sized):
+    operating = sized["operating"]
+    width = operating["resistor_w"] - RES_DW
+    return sum((operating[key] - RES_DL) / width for key in ("rtop_l", "rbot_l"))
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+def node_capacitance(tables, sized_mult, point, alpha, offset):
+    """Capacitance that nine MULT cells hang on the summing node."""
+    devices = sized_mult["devices"]
+    operating = sized_mult["operating"]
+    nfet, pfet = tables.get("nfet", point), tables.get("pfet", point)
+    vdd = POINTS[point][1]
+    level = alpha * MID + offset * vdd
+    ml, ms, cascode = devices["ml"], devices["ms"], devices["cascode"]
+    drain = operating["vx0"] + operating["vcfs"] / 2
+    gates = 2 * nfet.lookup("cgg_w", ml["l"], finger(ml), level, drain) * ml["w"]
+    ms_vgs = nfet.vgs_for("id_w", 1e-6 / ms["w"], ms["l"], finger(ms), level - drain, drain)
+    drains = 2 * (nfet.lookup("cdd_w", ms["l"], finger(ms), ms_vgs, level - drain, drain)
+                  + OVERLAP["nfet"]) * ms["w"]
+    # the output cascode at about 0.9 V of gate drive and 0.3 V above its source
+    top = (pfet.lookup("cdd_w", cascode["l"], finger(cascode), 0.9, max(vdd - 0.3 - level, 0.05),
+                       0.3) + OVERLAP["pfet"]) * cascode["w"]
+    return 9 * (gates + drains + top)
+
+
+def feedback(common, beta, tap_cap):
+    """Compensated divider: conductance ratio and capacitance ratio equal."""
+    thevenin = common["thevenin"]
+    width = common["resistor_w"]
+    top, bottom = thevenin / beta, thevenin / (1 - beta)
+    top_l, bottom_l = resistor_length(top, width), resistor_length(bottom, width)
+    ends = resistor_end_cap(top_l, width) + resistor_end_cap(bottom_l, width)
+    tap = tap_cap + ends
+    total = common["tap_ratio"] * tap
+    return {"rtop_l": top_l, "rbot_l": bottom_l, "ctop_side": mim_side(beta * total),
+            "cbot_side": mim_side((1 - beta) * total - tap), "tap_capacitance": tap}
+
+
+def size_amplifier(cell, targets, tables, mult_sizing):
+    config, common, window = targets[cell], targets["common"], targets["window"]
+    groups = config["devices"]
+    point = config["corner"]
+    vdd = POINTS[point][1]
+    nfet, pfet = tables.get("nfet", point), tables.get("pfet", point)
+    ib = common["bias_current"]
+    planned = cell == "amp_planned"
+    beta = window["alpha"] if planned else config["beta"]
+    input_table = nfet if groups["pair"]["type"] == "nfet" else pfet
+    if planned != (groups["pair"]["type"] == "nfet"):
+        raise SizerError(f"{cell}: the planned form takes an NMOS pair and the pass form a PMOS pair")
+
+    def diode(name, table):
+        device = size_group(name, groups[name], table, ib)
+        return {"device": device, "id": ib}
+
+    nbias = diode("nbias", nfet)
+    pout = diode("pout", pfet)
+    devices = {"nbias": nbias["device"], "pout": pout["device"]}
+    pair = device_entry(groups["pair"], groups["pair"]["w"] / groups["pair"]["nf"])
+    check_finger("pair", finger(pair))
+    devices["pair"] = pair
+
+    # first stage from the closed-loop time constant, with the source of the
+    # pair a gate drive away from the inputs in the middle of the window
+    gm1 = config["compensation"] / (beta * config["tau"])
+    if planned:
+        level = window["alpha"] * MID + window["offset"] * vdd
+        half = pair_current(input_table, pair, gm1, 0.5, level - 0.65)
+        devices["tail"] = member("tail", nbias, 2 * half)
+        half = devices["tail"]["nf"] * ib / nbias["device"]["nf"] / 2
+        pfold = diode("pfold", pfet)
+        devices["pfold"] = pfold["device"]
+        devices["fold"] = member("fold", pfold, half + config["fold_extra"])
+        branch = devices["fold"]["nf"] * ib / pfold["device"]["nf"] - half
+        devices["cascode"] = size_group("cascode", groups["cascode"], pfet, branch, 0.3, 0.3)
+        devices["load"] = size_group("load", groups["load"], nfet, branch)
+    else:
+        level = config["vcm"]
+        half = pair_current(input_table, pair, gm1, 0.5, vdd - level - 1.1)
+        devices["tail"] = member("tail", pout, 2 * half)
+        half = devices["tail"]["nf"] * ib / pout["device"]["nf"] / 2
+        devices["load"] = size_group("load", groups["load"], nfet, half)
+
+    # output stage from the second pole; the first node holds the driver's
+    # gate and about a third more for the drains of the first stage
+    crossing = 1 / config["tau"]
+    cc = config["compensation"]
+    load = mim_cap(mim_side(common["load"]), point)
+    node1, node2 = 0.0, load
+    for _ in range(4):
+        gm2 = config["pole_ratio"] * crossing * (node1 * node2 + cc * (node1 + node2)) / cc
+        devices["source"] = member("source", pout, gm2 / groups["driver"]["gm_id"])
+        current = devices["source"]["nf"] * ib / pout["device"]["nf"]
+        devices["driver"] = size_group("driver", groups["driver"], nfet, current, MID)
+        entry = at_current(nfet, devices["driver"], current, MID)
+        node1 = 1.3 * entry["cgg"]
+        node2 = load + 2 * entry["cdd"]
+    rz = config["zero_factor"] / entry["gm"]
+
+    # cascode bias diode: the fold sources keep their saturation voltage and
+    # the room of the targets
+    if planned:
+        fold_state = at_current(pfet, devices["fold"], half + config["fold_extra"])
+        cascode_state = at_current(pfet, devices["cascode"], branch, 0.3, 0.3)
+        wanted = cascode_state["vgs"] + fold_state["vdsat"] + config["cascode_room"]
+        group = groups["pcascode"]
+
+        def diode_gate(width):
+            trial = device_entry(group, width)
+            return at_current(pfet, trial, ib)["vgs"]
+
+        narrow, wide = gmid.WIDTHS[0], gmid.WIDTHS[-1]
+        if not diode_gate(wide) < wanted < diode_gate(narrow):
+            raise SizerError(f"pcascode: no finger width gives {wanted:.3f} V at L = {group['l']}")
+        for _ in range(30):
+            middle = (narrow + wide) / 2
+            narrow, wide = (middle, wide) if diode_gate(middle) > wanted else (narrow, middle)
+        devices["pcascode"] = device_entry(group, round((narrow + wide) / 2, 2))
+        check_finger("pcascode", finger(devices["pcascode"]))
+
+    operating = {"bias_current": ib, "beta": beta, "resistor_w": common["resistor_w"],
+                 "cc_side": mim_side(config["compensation"]),
+                 "rz_l": resistor_length(rz, common["resistor_w"]),
+                 "load_side": mim_side(common["load"]),
+                 "vb_resistance": common["vb_resistance"],
+                 "vb_decoupling": common["vb_decoupling"], "step": common["step"],
+                 "node_resistance": 1 / config["node_conductance"]}
+    if planned:
+        operating["tap_offset"] = window["offset"]
+        operating["vb_ratio"] = round(window["offset"] / (1 - window["alpha"]), 6)
+    else:
+        operating["vcm"] = config["vcm"]
+        operating["vr"] = round((config["vcm"] - beta * MID) / (1 - beta), 6)
+
+    sized = {"cell": cell, "devices": devices, "operating": operating}
+    # the divider is compensated at tt, so that the MIM corners move its
+    # capacitive ratio by about the same amount either way
+    nominal = operating_point(tables, sized, "tt", MID)
+    operating.update(feedback(common, beta, input_capacitance(nominal["devices"]["MIN"], pair)))
+    found = operating_point(tables, sized, point, MID)
+    if planned:
+        cells = node_capacitance(tables, mult_sizing, point, window["alpha"], window["offset"])
+    else:
+        cells = config["node_capacitance"]
+    operating["cells_capacitance"] = cells
+    operating["node_capacitance"] = cells + input_capacitance(found["devices"]["MIP"], pair)
+    return sized
+
+
+# ----------------------------------------------------------------------------
+# Predicted figures
+# ----------------------------------------------------------------------------
+
+def predict(tables, sized, common):
+    """Figures of every point and output level, as the study rows take them."""
+    operating = sized["operating"]
+    beta = operating["beta"]
+    node_tau = operating["node_resistance"] * operating["node_capacitance"]
+    step = operating["step"]
+    points = {}
+    for point in POINTS:
+        by_level = {level: model(tables, sized, point, level) for level in LEVELS}
+        middle = by_level[MID]
+        rise = step_figures(by_level[LEVELS[-1]]["closed"], node_tau, step,
+                            by_level[LEVELS[-1]]["divider"])
+        fall = step_figures(middle["closed"], node_tau, step, middle["divider"])
+        headroom = {}
+        for level, found in by_level.items():
+            for name, entry in found["point"]["devices"].items():
+                headroom[name] = min(headroom.get(name, math.inf), entry["headroom"])
+        sigma = offset_sigma(sized, middle["point"])
+        points[point] = {
+            "gain_db": {str(level): found["gain_db"] for level, found in by_level.items()},
+            "ugf_mhz": middle["ugf"] / 1e6, "margin_deg": middle["margin"],
+            "tau_ns": fall["tau"] * 1e9,
+            "settling_rise_ns": rise["settling"] * 1e9, "settling_fall_ns": fall["settling"] * 1e9,
+            "residue_rise_mv": rise["residue"] * 1e3, "residue_fall_mv": fall["residue"] * 1e3,
+            "supply_ua": max(found["point"]["supply"] for found in by_level.values()) * 1e6,
+            "offset_input_mv": sigma * 1e3, "offset_out_mv": sigma / beta * 1e3,
+            "headroom_v": headroom,
+            "gm1_us": middle["point"]["devices"]["MIP"]["gm"] * 1e6,
+            "cc_ff": middle["parts"]["cc"] * 1e15,
+            "node1_ff": middle["node1"] * 1e15, "node2_ff": middle["node2"] * 1e15,
+        }
+    factor = common["layout_factor"]
+    network_total, resistors, capacitors = network_area(sized, factor)
+    total = resistance(operating["rtop_l"], operating["resistor_w"], "ff") + \
+        resistance(operating["rbot_l"], operating["resistor_w"], "ff")
+    divider = max(abs(level - reference_level(sized, "ff")) for level in LEVELS) / total
+    return {"cell": sized["cell"], "beta": beta, "points": points,
+            "area_um2": area(sized, factor), "network_area_um2": network_total,
+            "network_resistor_um2": factor * resistors, "network_capacitor_um2": capacitors,
+            "load_area_um2": mim_area(operating["load_side"]),
+            "squares": squares(sized), "network_current_ua": divider * 1e6,
+            "node_tau_ns": node_tau * 1e9}
+
+
+def predictions(tables, sized):
+    found = Predictions(sized["cell"])
+    for corner in ("tt", "ss", "ff"):
+        middle = operating_point(tables, sized, corner, MID)
+        for name, entry in middle["devices"].items():
+            found.device(corner, "mid", name, entry)
+        found.add(corner, "mid", "current", "supply", middle["supply"])
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def run(targets_path, out_dir, tables_root=gmid.TABLES):
+    targets = read_targets(targets_path)
+    out_dir = Path(out_dir)
+    mult_path = out_dir / "mult.json"
+    if not mult_path.is_file():
+        raise SizerError(f"{mult_path}: MULT sizes not found; run make sizing first")
+    mult_sizing = cells.load("mult", mult_path)
+    tables = Tables(tables_root)
+    source = Path(targets_path).name
+    results = {}
+    for cell in CONFIGURATIONS:
+        sized = size_amplifier(cell, targets, tables, mult_sizing)
+        study = predict(tables, sized, targets["common"])
+        write_sizing(out_dir / f"{cell}.json", cell, sized["devices"], sized["operating"], source)
+        write_predictions(out_dir / f"{cell}.predicted.json", predictions(tables, sized))
+        (out_dir / f"{cell}.study.json").write_text(json.dumps(study, indent=1) + "\n")
+        results[cell] = (sized, study)
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m daysizer.sizer.amplifier")
+    parser.add_argument("targets")
+    parser.add_argument("out_dir")
+    parser.add_argument("--tables", default=str(gmid.TABLES))
+    args = parser.parse_args(argv)
+    try:
+        results = run(args.targets, args.out_dir, args.tables)
+    except (SizerError, gmid.GmidError, sizing.SizingError) as err:
+        print(f"amplifier: {err}", file=sys.stderr)
+        return 1
+    for cell, (sized, study) in results.items():
+        ss = study["points"]["ss"]
+        print(f"{cell}: gain {ss['gain_db']['1.4']:.1f} dB at 1.4 V, ugf {ss['ugf_mhz']:.1f} MHz, "
+              f"margin {ss['margin_deg']:.1f} deg, tau {ss['tau_ns']:.2f} ns, "
+              f"supply {study['points']['ff']['supply_ua']:.1f} uA at ff, "
+              f"offset {ss['offset_out_mv']:.2f} mV at out, area {study['area_um2']:.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

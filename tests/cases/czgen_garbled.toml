@@ -1,0 +1,3 @@
+[czgen]
+corner = "ss
+ibias = 2.0e-6
