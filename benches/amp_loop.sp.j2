@@ -10,6 +10,6 @@ VIN   in    vss  {{ input_level(cell, operating, 0.9) }}
 IINJ  0     inni dc 0 ac 1
 
 .control
-{{- loop_gain("vloopv", "tapv", "innv", "vloopi", "1k", "2g") }}
+{{- loop_gain("vloopv", "outv" if cell == "amp_invert" else "tapv", "innv", "vloopi", "1k", "2g") }}
 .endc
 .end

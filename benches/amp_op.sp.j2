@@ -12,7 +12,7 @@ VIN   in    vss  {{ input_level(cell, operating, "level") }}
 * copy d, on its own supply, takes the differential AC of the open-loop gain
 Vddd  vddd  0    {vdd}
 VIND  ind   vss  {{ input_level(cell, operating, "level") }} ac 0.5
-VACD  acd   vss  dc 0 ac -0.5
+VACD  acd   vss  dc 0 ac {{ 0.5 if cell == "amp_invert" else -0.5 }}
 {{- circuit(cell, operating, "d", "ind", "vddd", "acd") }}
 
 .control
@@ -41,7 +41,13 @@ echo "gm_mid_{{ name | lower }} = $&value"
 {%- endif %}
 {%- endfor %}
 ac lin 1 1 1
+{%- if cell == "amp_planned" %}
 let value = db(v(outd)/(v(inpd) - v(innd)))
+{%- elif cell == "amp_pass" %}
+let value = db(v(outd)/((v(inpd) - v(inmd)) - (v(innd) - v(refd))))
+{%- else %}
+let value = db(v(outd)/((v(refd) - v(inmd)) - (v(innd) - v(refd))))
+{%- endif %}
 echo "gain_{{ tag }}_db = $&value"
 {%- endfor %}
 .endc

@@ -28,7 +28,7 @@ XDUT  yp ym sp sm act rlo rhi vbp vdd vss passcell
 .nodeset v(xdut.gate)=1.0 v(act)={{ o.rhi }}
 
 .control
-{%- for name, activation in (("ninth", 1 / 9), ("full", 1.0)) %}
+{%- for name, activation in (("idle", 0.0), ("ninth", 1 / 9), ("full", 1.0)) %}
 
 * {{ name }}: activation {{ "%.4f" | format(activation) }} of full scale
 alter ia = {{ activation * o.full_scale }}
@@ -39,8 +39,10 @@ alter vsm = {{ o.vcm - step / 2 }}
 op
 let value = v(xdut.gate)
 echo "gate_{{ name }}_v = $&value"
+{%- if activation > 0 %}
 let value = (v(act) - {{ o.rhi }}) * 1e3
 echo "servo_error_{{ name }}_mv = $&value"
+{%- endif %}
 let value = i(vsp) / {{ step }} * 1e6
 echo "conductance_plus_{{ name }}_us = $&value"
 let value = i(vsm) / {{ step }} * 1e6

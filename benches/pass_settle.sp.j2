@@ -23,13 +23,13 @@ VYM1  ym1   vss  pwl(0 {{ o.vcm + swing }} {{ t_nudge }}n {{ o.vcm + swing }} {{
 Vact  vdda  0    {vdd}
 IA1   vdda  act1 {{ o.full_scale }}
 
-* rule 9 with y9 = 1.4 V steps from zero to full scale at {{ t_step }} ns, through a
-* pfet mirror standing in for the min cell's output
+* rule 9 with y9 = 1.4 V steps from zero to full scale at {{ t_step }} ns and back to
+* zero at {{ t_fall }} ns, through a pfet mirror standing in for the min cell's output
 VYP9  yp9   vss  {{ o.vcm + swing }}
 VYM9  ym9   vss  {{ o.vcm - swing }}
 XMD   md    md   vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
 XMO   act9  md   vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1
-IA9   md    vss  pwl(0 0 {{ t_step }}n 0 {{ t_step + 1 }}n {{ o.full_scale }})
+IA9   md    vss  pwl(0 0 {{ t_step }}n 0 {{ t_step + 1 }}n {{ o.full_scale }} {{ t_fall }}n {{ o.full_scale }} {{ t_fall + 1 }}n 0)
 
 * idle rules at the centre
 {%- for i in rules if i not in (1, 9) %}

@@ -50,6 +50,12 @@ CELLS = {
                       "node_capacitance", "cells_capacitance", "rtop_l", "rbot_l", "ctop_side",
                       "cbot_side", "vcm", "vr"),
     },
+    "amp_invert": {
+        "groups": ("nbias", "pout", "pair", "tail", "load", "source", "driver"),
+        "operating": ("bias_current", "beta", "resistor_w", "cc_side", "rz_l", "step",
+                      "node_resistance", "node_capacitance", "cells_capacitance", "vcm",
+                      "swing", "load_capacitance", "load_resistance", "load_conductance"),
+    },
 }
 
 

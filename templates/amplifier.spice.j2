@@ -11,8 +11,8 @@ X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_xhigh_po W={{ o.resistor_w }} 
 X{{ name }} {{ a }} {{ b }} sky130_fd_pr__cap_mim_m3_1 W={{ side }} L={{ side }}
 {%- endmacro %}
 
-.subckt {{ cell }} inp inn out ib vdd vss
 {%- if cell == "amp_planned" %}
+.subckt {{ cell }} inp inn out ib vdd vss
 
 * bias diode and legs
 {{ mos("MB",  d.nbias, "ib",  "ib", "vss", "vss") }}
@@ -36,18 +36,23 @@ X{{ name }} {{ a }} {{ b }} sky130_fd_pr__cap_mim_m3_1 W={{ side }} L={{ side }}
 {{ mos("MLA", d.load,    "da", "da",  "vss", "vss") }}
 {{ mos("MLB", d.load,    "o1", "da",  "vss", "vss") }}
 {%- else %}
+.subckt {{ cell }} inp inm ref inn out ib vdd vss
 
 * bias diode and leg
 {{ mos("MB",  d.nbias, "ib",  "ib",  "vss", "vss") }}
 {{ mos("MNO", d.nbias, "vbo", "ib",  "vss", "vss") }}
 {{ mos("MPO", d.pout,  "vbo", "vbo", "vdd", "vdd") }}
 
-* input pair, inverting input on the diode side
-{{ mos("MT",  d.tail, "src", "vbo", "vdd", "vdd") }}
-{{ mos("MIN", d.pair, "da",  "inn", "src", "vdd") }}
-{{ mos("MIP", d.pair, "o1",  "inp", "src", "vdd") }}
-{{ mos("MLA", d.load, "da",  "da",  "vss", "vss") }}
-{{ mos("MLB", d.load, "o1",  "da",  "vss", "vss") }}
+* pair a on inp and inm, pair b on ref and inn, each in its own well;
+* the inverting devices feed the diode side
+{{ mos("MTA", d.tail, "srca", "vbo", "vdd",  "vdd") }}
+{{ mos("MAP", d.pair, "o1",   "inp", "srca", "srca") }}
+{{ mos("MAN", d.pair, "da",   "inm", "srca", "srca") }}
+{{ mos("MTB", d.tail, "srcb", "vbo", "vdd",  "vdd") }}
+{{ mos("MBP", d.pair, "o1",   "ref", "srcb", "srcb") }}
+{{ mos("MBN", d.pair, "da",   "inn", "srcb", "srcb") }}
+{{ mos("MLA", d.load, "da",   "da",  "vss",  "vss") }}
+{{ mos("MLB", d.load, "o1",   "da",  "vss",  "vss") }}
 {%- endif %}
 
 * output stage
@@ -60,6 +65,8 @@ X{{ name }} {{ a }} {{ b }} sky130_fd_pr__cap_mim_m3_1 W={{ side }} L={{ side }}
 
 .ends {{ cell }}
 
+{%- if cell != "amp_invert" %}
+
 * divider from out to the reference node, compensated by capacitors in the
 * ratio of its conductances with the tap's own capacitance counted
 .subckt {{ cell }}_feedback out tap vb vss
@@ -68,3 +75,4 @@ X{{ name }} {{ a }} {{ b }} sky130_fd_pr__cap_mim_m3_1 W={{ side }} L={{ side }}
 {{ capacitor("CT", "out", "tap", o.ctop_side) }}
 {{ capacitor("CB", "tap", "vb", o.cbot_side) }}
 .ends {{ cell }}_feedback
+{%- endif %}

@@ -50,8 +50,9 @@ def test_garbled_targets_fail():
     ("beta             = 0.2", "beta             = -0.2", "positive"),
     ("vcm              = 0.30", 'vcm              = "low"', "expected a number"),
     ('corner           = "ss"', 'corner           = "nokit"', "is not one of"),
-    ('pair   = { type = "pfet", l = 1.0, nf = 8, w = 40.0 }',
-     'pair   = { type = "pfet", l = 1.0, nf = 8 }', "fixed width"),
+    ('pair   = { type = "pfet", l = 0.5, nf = 8, w = 40.0 }',
+     'pair   = { type = "pfet", l = 0.5, nf = 8 }', "fixed width"),
+    ("swing            = 0.1", "swing            = 0", "positive"),
     ('window        = "targets.toml"', 'window        = "absent.toml"', "not found"),
 ])
 def test_bad_targets_fail(tmp_path, old, new, message):
@@ -164,6 +165,35 @@ def test_loop_probe_against_return_ratio(tmp_path):
 # Study check
 # ----------------------------------------------------------------------------
 
+def test_difference_inputs_by_hand():
+    # s+/- = 0.3 +/- 0.1 (1.4 - 0.9) against a tap of 0.3 + 0.2 x 0.5
+    sized = {"cell": "amp_pass", "operating": {"vcm": 0.3, "beta": 0.2}}
+    found = sizer.difference_inputs(sized, 1.4)
+    assert found == pytest.approx({"sp": 0.35, "sn": 0.25, "ref": 0.3, "fb": 0.4, "out": 1.4})
+    # y+ = 0.3 + 0.1 (0.4 - 0.9) on pair a, y- = 2 x 0.3 - y+ fed back
+    sized = {"cell": "amp_invert", "operating": {"vcm": 0.3, "swing": 0.1}}
+    found = sizer.difference_inputs(sized, 0.4)
+    assert found == pytest.approx({"sp": 0.3, "sn": 0.25, "ref": 0.3, "fb": 0.35, "out": 0.35})
+
+
+@pytest.mark.parametrize("level, wanted", [(0.4, 0.35), (1.4, 0.25), (0.9, 0.3)])
+def test_inverted_output_level(level, wanted):
+    assert check.output_level("amp_invert", level) == pytest.approx(wanted)
+    assert check.output_level("amp_pass", level) == pytest.approx(level)
+
+
+@pytest.mark.parametrize("step, settled", [(-0.0459, True), (-0.0541, True), (-0.0389, False),
+                                           (0.05, False)])
+def test_inverted_step_must_reach_its_level(monkeypatch, tmp_path, step, settled):
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: {"step_v": step})
+    job = ("amp_invert", "step", "tt", "* deck", tmp_path / "cell.spice", tmp_path)
+    if settled:
+        assert check.run_bench(job)[0] == ("amp_invert", "step", "tt")
+    else:
+        with pytest.raises(check.CheckError, match="stepped by"):
+            check.run_bench(job)
+
+
 def test_unity_gain_frequency_against_gm_over_cc():
     # the sizer's loop crossing lies a little below beta gm1 / (2 pi Cc),
     # where the second pole takes its share
@@ -195,7 +225,7 @@ def test_sigma_needs_two_finite_samples():
 
 @pytest.mark.parametrize("value, settled", [(49.9, True), (50.1, False), (-50.1, False)])
 def test_offset_sample_limit(monkeypatch, tmp_path, value, settled):
-    names = [f"offset_{cell}_mv" for cell in check.FORMS]
+    names = check.sample_names()
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: {name: value for name in names})
     job = (1, "* deck", [], tmp_path)
     if settled:

@@ -169,6 +169,38 @@ def test_cell_holds_kit_devices_only():
     assert all(line.startswith("X") and "sky130_fd_pr__" in line for line in body)
 
 
+def device_lines(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and len(fields) >= 9 and "_01v8" in fields[5]:
+            found[fields[0]] = (fields[5], *fields[6:9])
+        elif fields and fields[0].startswith("X") and "cap_mim" in line:
+            found[fields[0]] = tuple(fields[3:])
+    return found
+
+
+def test_loop_bench_draws_the_cell_it_breaks():
+    size = cells.load("passcell", SIZING)
+    cell = device_lines(netlist.render("passcell", SIZING))
+    bench = device_lines(passcell.render("pass_loop.sp.j2", size, activation=1.0, low=1e4))
+    assert bench.pop("XRD") == cell["XR"]
+    bench.pop("XB")
+    assert bench == cell
+    assert len(cell) == 11
+
+
+def test_loop_hand_model_finds_a_crossing(targets):
+    tables = Tables()
+    devices = json.loads(SIZING.read_text())["devices"]
+    network = sizer.Network(tables, "tt", devices["pass"], targets["rule"])
+    found = sizer.servo_loop(tables, "tt", network, devices, targets["servo"], 1.0)
+    # unity-gain frequency of the bare integrator, first stage gm over C times gm/gds of R
+    assert 1e6 < found["unity"] < 2e7
+    assert found["gain_low"] > 20 * math.log10(found["unity"] / 1e4)
+    assert -180 < found["margin"] < 90
+
+
 def test_network_bench_repeats_the_cell():
     size = cells.load("passcell", SIZING)
     states = [{"name": "equal", "activations": [1 / 9] * 9, "consequents": [0.0] * 9}]
@@ -209,37 +241,72 @@ def test_sigma_refuses_too_few_or_broken_samples(values):
         passcell.sigma(values)
 
 
-def write_waveform(path, tau, settle_tau, end=1500.0):
+def write_waveform(path, tau, rise_tau, fall_tau, end=3000.0):
     time = np.arange(0.0, end + 0.05, 0.1)
     out = np.full(time.shape, -0.5)
     nudge = time > 50
     out[nudge] += 0.01 * (1 - np.exp(-(time[nudge] - 50) / tau))
-    step = time > 300
-    out[step] += 0.5 * (1 - np.exp(-(time[step] - 300) / settle_tau))
+    rise = time > 300
+    out[rise] += 0.5 * (1 - np.exp(-(time[rise] - 300) / rise_tau))
+    fall = time > 1500
+    out[fall] -= 0.5 * (1 - np.exp(-(time[fall] - 1500) / fall_tau))
     np.savetxt(path, np.column_stack([time * 1e-9, out, out]), header="time out gate",
                comments=" ")
     return path
 
 
-def test_settling_figures_by_hand(tmp_path):
-    path = write_waveform(tmp_path / "settle.txt", tau=3.0, settle_tau=100.0)
-    node_tau, settle, step = passcell.settling_figures(path, 50.0, 300.0)
+@pytest.mark.parametrize("rise_tau, fall_tau", [(100.0, 20.0), (20.0, 100.0)])
+def test_settling_figures_by_hand(tmp_path, rise_tau, fall_tau):
+    path = write_waveform(tmp_path / "settle.txt", 3.0, rise_tau, fall_tau)
+    node_tau, rise, step, fall, drop = passcell.settling_figures(path, 50.0, 300.0, 1500.0)
     assert node_tau == pytest.approx(3.0, abs=0.05)
-    # the 1% band is taken about the last sample, e^-12 short of the final value
-    assert settle == pytest.approx(100.0 * math.log(100), rel=0.01)
+    # the band is taken about the last sample of each edge, far inside 1%
+    assert rise == pytest.approx(rise_tau * math.log(100), rel=0.01)
+    assert fall == pytest.approx(fall_tau * math.log(100), rel=0.01)
     assert step == pytest.approx(500.0, rel=1e-3)
+    assert drop == pytest.approx(-500.0, rel=1e-3)
 
 
-def test_unsettled_run_fails(tmp_path):
-    path = write_waveform(tmp_path / "settle.txt", tau=3.0, settle_tau=400.0)
-    with pytest.raises(passcell.PassError, match="not settled"):
-        passcell.settling_figures(path, 50.0, 300.0)
+@pytest.mark.parametrize("rise_tau, fall_tau, edge", [(300.0, 20.0, "rise"),
+                                                      (20.0, 400.0, "fall")])
+def test_unsettled_edge_fails(tmp_path, rise_tau, fall_tau, edge):
+    path = write_waveform(tmp_path / "settle.txt", 3.0, rise_tau, fall_tau)
+    with pytest.raises(passcell.PassError, match=f"{edge}: the output had not settled"):
+        passcell.settling_figures(path, 50.0, 300.0, 1500.0)
 
 
 @pytest.mark.parametrize("name", ["pass_settle_garbled.txt", "absent.txt"])
 def test_broken_waveform_fails(name):
     with pytest.raises(passcell.PassError):
-        passcell.settling_figures(CASES / name, 50.0, 300.0)
+        passcell.settling_figures(CASES / name, 50.0, 300.0, 1500.0)
+
+
+def test_run_without_the_fall_fails(tmp_path):
+    path = write_waveform(tmp_path / "settle.txt", 3.0, 20.0, 20.0, end=1400.0)
+    with pytest.raises(passcell.PassError, match="both edges"):
+        passcell.settling_figures(path, 50.0, 300.0, 1500.0)
+
+
+@pytest.mark.parametrize("plus, minus, meets", [(0.0201, -0.0001, False), (-0.0001, 0.0201, False),
+                                                (0.0199, 0.0001, True), (-0.0199, 0.0, True)])
+def test_idle_conductance_just_past_the_limit(plus, minus, meets):
+    sample = {"conductance_plus_idle_us": plus, "conductance_minus_idle_us": minus}
+    entry = passcell.idle_row("tt", 0.002, sample, 20.0)
+    assert entry["simulated"] == pytest.approx(max(abs(plus), abs(minus)) / 20.0 * 100)
+    assert study.meets(entry) is meets
+
+
+@pytest.mark.parametrize("margin, swing, agrees", [(0.1, 0.9, True), (0.1, 1.1, False),
+                                                   (-0.1, 1.1, False), (-0.1, 1500.0, True)])
+def test_hold_prediction_follows_the_hand_margin(margin, swing, agrees):
+    entry = passcell.hold_row("tt", "full scale", margin, 1.6, swing)
+    assert study.agrees(entry) is agrees
+    assert study.meets(entry) is (swing <= 1.0)
+
+
+def test_idle_conductance_needs_both_sides():
+    with pytest.raises(KeyError):
+        passcell.idle_row("tt", 0.002, {"conductance_plus_idle_us": 0.0}, 20.0)
 
 
 def test_missing_sizer_study_fails(tmp_path):
@@ -253,3 +320,17 @@ def test_rows_are_readable_study_rows():
     rows = passcell.hand_rows(predicted)
     assert all(study.agrees(entry) for entry in rows)
     assert {entry["corner"] for entry in rows} >= {"ss_cold", "ff_hot"}
+
+
+def test_sample_count_sets_the_seeds(monkeypatch):
+    from daysizer.study import passcell as check
+    monkeypatch.setattr(check, "SAMPLES", check.SAMPLES)
+    monkeypatch.setattr(check, "SEEDS", check.SEEDS)
+    check.set_samples(3)
+    assert check.SAMPLES == 3 and check.SEEDS == (1, 2, 3)
+
+
+def test_too_few_samples_fail(capsys):
+    from daysizer.study import passcell as check
+    assert check.main(["--samples", "1"]) == 1
+    assert "at least 2" in capsys.readouterr().err

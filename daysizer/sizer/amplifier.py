@@ -17,8 +17,14 @@ from daysizer.sizer.common import (MID, POINTS, Predictions, SizerError, Tables,
                                    check_finger, device_entry, finger, gate_voltage, settle,
                                    size_group, write_predictions, write_sizing)
 
-CONFIGURATIONS = ("amp_planned", "amp_pass")
+CONFIGURATIONS = ("amp_planned", "amp_pass", "amp_invert")
+# the differential difference amplifiers: the pass form's output amplifier
+# and the inverting stage that makes y- of each consequent
+DIFFERENCE = ("amp_pass", "amp_invert")
 LEVELS = (0.4, 0.9, 1.4)
+# the source of a pair driven at one gate follows it by about half, since
+# the partner's gate holds its own side
+HALF = 0.5
 
 COMMON_KEYS = {"window", "bias_current", "load", "layout_factor", "thevenin", "resistor_w",
                "tap_ratio", "vb_resistance", "vb_decoupling", "step"}
@@ -27,24 +33,31 @@ SHARED_KEYS = {"corner", "tau", "pole_ratio", "compensation", "zero_factor", "no
 SECTIONS = {
     "amp_planned": SHARED_KEYS | {"fold_extra", "cascode_room"},
     "amp_pass":    SHARED_KEYS | {"beta", "vcm", "node_capacitance"},
+    "amp_invert":  SHARED_KEYS | {"vcm", "node_capacitance", "bias_current", "load",
+                                  "load_conductance", "swing"},
 }
 # group: (its gm/ID is a target, its width is fixed)
+DIFFERENCE_GROUPS = {"nbias": (True, False), "pair": (False, True), "load": (True, False),
+                     "driver": (True, False), "pout": (True, False)}
 GROUPS = {
     "amp_planned": {"nbias": (True, False), "pair": (False, True), "pfold": (True, False),
                     "cascode": (True, False), "pcascode": (False, False),
                     "load": (True, False), "driver": (True, False), "pout": (True, False)},
-    "amp_pass":    {"nbias": (True, False), "pair": (False, True), "load": (True, False),
-                    "driver": (True, False), "pout": (True, False)},
+    "amp_pass":    DIFFERENCE_GROUPS,
+    "amp_invert":  DIFFERENCE_GROUPS,
 }
-# instances of each sized group, as the template draws them
+# instances of each sized group, as the template draws them; pair a takes
+# s+ and s-, pair b the reference and the feedback
+DIFFERENCE_INSTANCES = {"nbias": ("MB", "MNO"), "pout": ("MPO",), "tail": ("MTA", "MTB"),
+                        "pair": ("MAP", "MAN", "MBP", "MBN"), "load": ("MLA", "MLB"),
+                        "driver": ("MD",), "source": ("MS",)}
 INSTANCES = {
     "amp_planned": {"nbias": ("MB", "MNF", "MNO", "MNC"), "tail": ("MT",),
                     "pair": ("MIN", "MIP"), "pfold": ("MPF",), "fold": ("MFA", "MFB"),
                     "cascode": ("MCA", "MCB"), "pcascode": ("MPC",), "load": ("MLA", "MLB"),
                     "driver": ("MD",), "pout": ("MPO",), "source": ("MS",)},
-    "amp_pass":    {"nbias": ("MB", "MNO"), "pout": ("MPO",), "tail": ("MT",),
-                    "pair": ("MIN", "MIP"), "load": ("MLA", "MLB"), "driver": ("MD",),
-                    "source": ("MS",)},
+    "amp_pass":    DIFFERENCE_INSTANCES,
+    "amp_invert":  DIFFERENCE_INSTANCES,
 }
 
 # ----------------------------------------------------------------------------
@@ -233,12 +246,29 @@ def pair_current(table, device, gm, vds, vsb):
 # ----------------------------------------------------------------------------
 
 def input_level(sized, point, level):
-    """Internal level of both inputs with out at an external level."""
+    """Internal level of the feedback input with out at an external level."""
     vdd = POINTS[point][1]
     operating = sized["operating"]
     if sized["cell"] == "amp_planned":
         return operating["beta"] * level + operating["tap_offset"] * vdd
-    return operating["vcm"] + operating["beta"] * (level - MID)
+    return difference_inputs(sized, level)["fb"]
+
+
+def difference_inputs(sized, level):
+    """Gates of both pairs of a difference amplifier at an external level.
+
+    The pass form reads s+/- = Vcm +/- beta/2 (y - 0.9) against its feedback
+    tap; the inverting stage takes y+ on pair a and drives y- = 2 Vcm - y+,
+    which is its own output, into pair b.
+    """
+    operating = sized["operating"]
+    vcm = operating["vcm"]
+    if sized["cell"] == "amp_pass":
+        half = operating["beta"] / 2 * (level - MID)
+        return {"sp": vcm + half, "sn": vcm - half, "ref": vcm, "fb": vcm + 2 * half,
+                "out": level}
+    shift = operating["swing"] * (level - MID)
+    return {"sp": vcm, "sn": vcm + shift, "ref": vcm, "fb": vcm - shift, "out": vcm - shift}
 
 
 def reference_level(sized, point):
@@ -309,11 +339,38 @@ def planned_point(tables, sized, point, level):
     return {"devices": found, "supply": 4 * ib + 2 * fold + current}
 
 
-def pass_point(tables, sized, point, level):
+def pair_point(table, device, tail_device, vgs_tail, vdd, gates, drains):
+    """Both devices of a pair in their own well and its tail, at two gate voltages."""
+
+    def unbalance(node):
+        return sum(mirror_current(table, device, node - gate, node - drain)
+                   for gate, drain in zip(gates, drains))
+
+    def tail(node):
+        return mirror_current(table, tail_device, vgs_tail, vdd - node)
+
+    # the tables start at 10 mV of VDS
+    low, high = max(max(gates) + 0.2, max(drains) + 0.011), vdd - 0.011
+    if unbalance(high) < tail(high):
+        raise SizerError(f"pair: the tail cannot reach its current below {vdd} V")
+    for _ in range(24):
+        middle = (low + high) / 2
+        low, high = (middle, high) if unbalance(middle) < tail(middle) else (low, middle)
+    node = (low + high) / 2
+    current = tail(node)
+    found = [state(table, device, node - gate, node - drain, 0.0) for gate, drain in
+             zip(gates, drains)]
+    scale = current / sum(entry["id"] for entry in found)
+    found = [state(table, device, node - gate, node - drain, 0.0, entry["id"] * scale)
+             for entry, gate, drain in zip(found, gates, drains)]
+    return node, current, found
+
+
+def difference_point(tables, sized, point, level):
     devices, operating = sized["devices"], sized["operating"]
     vdd = POINTS[point][1]
     nfet, pfet = tables.get("nfet", point), tables.get("pfet", point)
-    vcm = input_level(sized, point, level)
+    gates = difference_inputs(sized, level)
     ib = operating["bias_current"]
     found = {}
 
@@ -323,39 +380,41 @@ def pass_point(tables, sized, point, level):
                          0.0, ib)
     vgs_p = found["MPO"]["vgs"]
 
-    vsd = vdd - level
+    out = gates["out"]
+    vsd = vdd - out
     current = mirror_current(pfet, devices["source"], vgs_p, vsd)
     found["MS"] = state(pfet, devices["source"], vgs_p, vsd, 0.0, current)
-    found["MD"] = at_current(nfet, devices["driver"], current, level)
+    found["MD"] = at_current(nfet, devices["driver"], current, out)
     out1 = found["MD"]["vgs"]
 
-    # the load diode sits at the drain of the pair, which is solved with the
-    # source node of the pair
-    def source_step(node_source):
-        tail = mirror_current(pfet, devices["tail"], vgs_p, vdd - node_source)
-        diode = gate(nfet, devices["load"], tail / 2)
-        vsg = gate(pfet, devices["pair"], tail / 2, node_source - diode, vdd - node_source)
-        return vcm + vsg, (tail, diode)
+    # the inverting devices of both pairs feed the load diode, whose voltage
+    # moves their currents only through VDS, so two passes settle it
+    diode = 0.6
+    for _ in range(2):
+        total = 0.0
+        for positive, negative in (("sp", "sn"), ("ref", "fb")):
+            _, _, (_, inverting) = pair_point(pfet, devices["pair"], devices["tail"], vgs_p, vdd,
+                                              (gates[positive], gates[negative]), (out1, diode))
+            total += inverting["id"]
+        diode = gate(nfet, devices["load"], total)
+    supply = 2 * ib + current
+    for pair, (positive, negative) in (("A", ("sp", "sn")), ("B", ("ref", "fb"))):
+        node, tail, (plus, minus) = pair_point(pfet, devices["pair"], devices["tail"], vgs_p, vdd,
+                                               (gates[positive], gates[negative]), (out1, diode))
+        found[f"MT{pair}"] = state(pfet, devices["tail"], vgs_p, vdd - node, 0.0, tail)
+        found[f"M{pair}P"], found[f"M{pair}N"] = plus, minus
+        supply += tail
+    found["MLA"] = at_current(nfet, devices["load"], total)
+    found["MLB"] = state(nfet, devices["load"], found["MLA"]["vgs"], out1, 0.0, total)
 
-    node_source, (tail, diode) = settle(source_step, vdd - 0.3, f"source node at {point}")
-    diode = at_current(nfet, devices["load"], tail / 2)
-    pair = at_current(pfet, devices["pair"], tail / 2, node_source - diode["vgs"],
-                      vdd - node_source)
-    found["MT"] = state(pfet, devices["tail"], vgs_p, vdd - node_source, 0.0, tail)
-    found["MIN"] = pair
-    found["MIP"] = at_current(pfet, devices["pair"], tail / 2, node_source - out1,
-                              vdd - node_source)
-    found["MLA"] = diode
-    found["MLB"] = state(nfet, devices["load"], diode["vgs"], out1, 0.0, tail / 2)
-
-    # one bias leg, the tail, the output stage and the bias itself
-    return {"devices": found, "supply": 2 * ib + tail + current}
+    # one bias leg, both tails, the output stage and the bias itself
+    return {"devices": found, "supply": supply}
 
 
 def operating_point(tables, sized, point, level):
     if sized["cell"] == "amp_planned":
         return planned_point(tables, sized, point, level)
-    return pass_point(tables, sized, point, level)
+    return difference_point(tables, sized, point, level)
 
 
 # ----------------------------------------------------------------------------
@@ -366,22 +425,33 @@ def network(sized, point):
     """Feedback network values at a point: resistors, capacitors and loads."""
     operating = sized["operating"]
     width = operating["resistor_w"]
+    parts = {"load": operating["load_capacitance"] if sized["cell"] == "amp_invert" else
+             mim_cap(operating["load_side"], point),
+             "cc": mim_cap(operating["cc_side"], point),
+             "rz": resistance(operating["rz_l"], width, point)}
+    if sized["cell"] == "amp_invert":
+        return parts
     top, bottom = operating["rtop_l"], operating["rbot_l"]
-    return {"rtop": resistance(top, width, point), "rbot": resistance(bottom, width, point),
-            "ctop": mim_cap(operating["ctop_side"], point),
-            "cbot": mim_cap(operating["cbot_side"], point),
-            "load": mim_cap(operating["load_side"], point),
-            "cc": mim_cap(operating["cc_side"], point),
-            "rz": resistance(operating["rz_l"], width, point),
-            "ends": {name: resistor_end_cap(length, width)
-                     for name, length in (("top", top), ("bottom", bottom))}}
+    parts.update({"rtop": resistance(top, width, point), "rbot": resistance(bottom, width, point),
+                  "ctop": mim_cap(operating["ctop_side"], point),
+                  "cbot": mim_cap(operating["cbot_side"], point),
+                  "ends": {name: resistor_end_cap(length, width)
+                           for name, length in (("top", top), ("bottom", bottom))}})
+    return parts
 
 
-def input_capacitance(entry, device):
+def input_capacitance(entry, device, follows=None):
     """Gate load of one input in closed loop, where the source follows the gate
-    short of the body effect."""
-    bootstrapped = entry["cgs"] / (1 + entry["body"])
-    return entry["cgg"] - bootstrapped + OVERLAP[device["type"]] * device["w"]
+    short of the body effect, or by the given part where the partner's gate
+    holds it."""
+    part = 1 / (1 + entry["body"]) if follows is None else follows
+    return entry["cgg"] - part * entry["cgs"] + OVERLAP[device["type"]] * device["w"]
+
+
+def driven_capacitance(entry, device):
+    """Gate load of an input of pair a, driven against its partner so that
+    the source stands still."""
+    return entry["cgg"] + OVERLAP[device["type"]] * device["w"]
 
 
 def model(tables, sized, point, level):
@@ -391,56 +461,83 @@ def model(tables, sized, point, level):
     parts = network(sized, point)
     operating = sized["operating"]
     beta = operating["beta"]
-    pair, driver, source = devices["MIP"], devices["MD"], devices["MS"]
+    driver, source = devices["MD"], devices["MS"]
     load_in, load_out = devices["MLA"], devices["MLB"]
+    extra = []
 
     if sized["cell"] == "amp_planned":
+        pair = devices["MIP"]
         fold, cascode = devices["MFB"], devices["MCB"]
         upper = cascode["gm"] / (cascode["gds"] * (fold["gds"] + pair["gds"]))
         first = 1 / (load_out["gds"] + 1 / upper)
         node1 = driver["cgg"] + load_out["cdd"] + cascode["cdd"]
         fold_cap = pair["cdd"] + fold["cdd"] + cascode["cgg"] - cascode["cgd"]
-        poles_extra = [cascode["gm"] / fold_cap]
+        extra.append((cascode["gm"] / fold_cap, None))
         mirror_cap = load_in["cgg"] + load_out["cgg"] + devices["MCA"]["cdd"]
+        tail = devices["MT"]
+        gm_in = pair["gm"]
     else:
-        first = 1 / (pair["gds"] + load_out["gds"])
-        node1 = driver["cgg"] + load_out["cdd"] + pair["cdd"]
-        poles_extra = []
-        mirror_cap = load_in["cgg"] + load_out["cgg"] + devices["MIN"]["cdd"]
+        # the loop enters at the feedback device of pair b
+        pair = devices["MBN"]
+        first = 1 / (devices["MAP"]["gds"] + devices["MBP"]["gds"] + load_out["gds"])
+        node1 = driver["cgg"] + load_out["cdd"] + devices["MAP"]["cdd"] + devices["MBP"]["cdd"]
+        mirror_cap = load_in["cgg"] + load_out["cgg"] + devices["MAN"]["cdd"] + \
+            devices["MBN"]["cdd"]
+        tail = devices["MTB"]
+        gm_in = 2 * pair["gm"] * devices["MBP"]["gm"] / (pair["gm"] + devices["MBP"]["gm"])
     mirror = load_in["gm"] / mirror_cap
+    extra.append((mirror, 2 * mirror))
 
     # driven at one input, half of the signal passes the source node of the
     # pair, whose gate-source capacitances set a doublet like the mirror's
-    source_node = 2 * pair["gm"] / (2 * pair["cgs"] + devices["MT"]["cdd"])
+    partner = devices["MIN"] if sized["cell"] == "amp_planned" else devices["MBP"]
+    source_node = (pair["gm"] + partner["gm"]) / (pair["cgs"] + partner["cgs"] + tail["cdd"])
+    extra.append((source_node, 2 * source_node))
 
-    # the non-inverting input hangs on the summing node's resistance, so it
-    # follows the source node through its gate-source capacitance
-    node_cap = operating["cells_capacitance"] + input_capacitance(pair, sized["devices"]["pair"])
-    input_zero = 1 / (operating["node_resistance"] * node_cap)
-    input_pole = 1 / (operating["node_resistance"] * (node_cap + pair["cgs"] / 2))
+    # the planned amplifier's non-inverting input hangs on the summing node's
+    # resistance, so it follows the source node through its gate-source
+    # capacitance; pair a of the difference amplifiers is outside the loop
+    if sized["cell"] == "amp_planned":
+        node_cap = operating["cells_capacitance"] + \
+            input_capacitance(pair, sized["devices"]["pair"])
+        extra.append((1 / (operating["node_resistance"] * (node_cap + pair["cgs"] / 2)),
+                      1 / (operating["node_resistance"] * node_cap)))
 
-    tap = tap_capacitance(devices["MIN"], sized["devices"]["pair"], parts)
-    total = parts["ctop"] + parts["cbot"] + tap
-    network_load = parts["ctop"] * (total - parts["ctop"]) / total + parts["ends"]["top"]
-    # the tap kicks the reference node through Cbot, and out carries the kick
-    # times (1 - beta) / beta until the decoupling recovers it
-    divider = {"error": beta * total / parts["ctop"] - 1, "tau": parts["rtop"] * parts["ctop"],
-               "kick": (1 - beta) * parts["cbot"] / (parts["cbot"] + operating["vb_decoupling"]),
-               "recovery": operating["vb_resistance"] * (parts["cbot"] +
-                                                         operating["vb_decoupling"])}
+    if sized["cell"] == "amp_invert":
+        network_load = 0.0
+        divider = {"error": 0.0, "tau": 1.0, "kick": 0.0, "recovery": 1.0}
+        outside = operating["load_conductance"]
+    else:
+        if sized["cell"] == "amp_planned":
+            tap = tap_capacitance(devices["MIN"], sized["devices"]["pair"], parts)
+        else:
+            tap = tap_capacitance(devices["MBN"], sized["devices"]["pair"], parts, HALF)
+        total = parts["ctop"] + parts["cbot"] + tap
+        network_load = parts["ctop"] * (total - parts["ctop"]) / total + parts["ends"]["top"]
+        # the tap kicks the reference node through Cbot, and out carries the
+        # kick times (1 - beta) / beta until the decoupling recovers it
+        divider = {"error": beta * total / parts["ctop"] - 1,
+                   "tau": parts["rtop"] * parts["ctop"],
+                   "kick": (1 - beta) * parts["cbot"] / (parts["cbot"] +
+                                                         operating["vb_decoupling"]),
+                   "recovery": operating["vb_resistance"] * (parts["cbot"] +
+                                                             operating["vb_decoupling"])}
+        # the divider loads out of the difference amplifier, whose output
+        # stage is the weaker; the planned amplifier's figures leave it out
+        outside = 0.0 if sized["cell"] == "amp_planned" else 1 / (parts["rtop"] + parts["rbot"])
     node2 = parts["load"] + driver["cdd"] + source["cdd"] + network_load
-    second = 1 / (driver["gds"] + source["gds"])
-    gain1, gain2 = pair["gm"] * first, driver["gm"] * second
+    second = 1 / (driver["gds"] + source["gds"] + outside)
+    gain1, gain2 = gm_in * first, driver["gm"] * second
     cc, rz, gm2 = parts["cc"], parts["rz"], driver["gm"]
 
     dominant = 1 / (first * (node1 + cc * (1 + gain2)) + second * (node2 + cc))
     second_pole = gm2 * cc / (node1 * node2 + cc * (node1 + node2))
     zero = 1 / (cc * (rz - 1 / gm2))
-    poles = [dominant, second_pole, 1 / (rz * node1), *poles_extra, mirror, source_node,
-             input_pole]
-    numerator = [1.0]
-    for factor in (zero, 2 * mirror, 2 * source_node, input_zero):
-        numerator = np.polymul(numerator, [1 / factor, 1])
+    poles = [dominant, second_pole, 1 / (rz * node1)] + [pole for pole, _ in extra]
+    numerator = np.array([1 / zero, 1.0])
+    for _, factor in extra:
+        if factor is not None:
+            numerator = np.polymul(numerator, [1 / factor, 1])
     denominator = np.array([1.0])
     for pole in poles:
         denominator = np.polymul(denominator, [1 / pole, 1])
@@ -466,8 +563,9 @@ def model(tables, sized, point, level):
             "node1": node1, "node2": node2, "poles": poles, "zero": zero, "divider": divider}
 
 
-def tap_capacitance(entry, device, parts):
-    return input_capacitance(entry, device) + parts["ends"]["top"] + parts["ends"]["bottom"]
+def tap_capacitance(entry, device, parts, follows=None):
+    return input_capacitance(entry, device, follows) + parts["ends"]["top"] + \
+        parts["ends"]["bottom"]
 
 
 def step_figures(closed, node_tau, step, divider):
@@ -509,14 +607,37 @@ def pelgrom(device):
 
 
 def offset_sigma(sized, found):
-    """Input offset sigma; the kit draws threshold mismatch only."""
+    """Input offset sigma; the kit draws threshold mismatch only.
+
+    A difference amplifier holds s+ - s- against its feedback, so the
+    threshold of each of its four input devices counts in full.
+    """
     devices = found["devices"]
     sizes = sized["devices"]
-    gm = devices["MIP"]["gm"]
-    terms = [(1.0, sizes["pair"]), (devices["MLB"]["gm"] / gm, sizes["load"])]
     if sized["cell"] == "amp_planned":
-        terms.append((devices["MFB"]["gm"] / gm, sizes["fold"]))
+        gm = devices["MIP"]["gm"]
+        terms = [(1.0, sizes["pair"]), (devices["MLB"]["gm"] / gm, sizes["load"]),
+                 (devices["MFB"]["gm"] / gm, sizes["fold"])]
+        return math.sqrt(sum(2 * (weight * pelgrom(device)) ** 2 for weight, device in terms))
+    gm = devices["MBN"]["gm"]
+    terms = [(1.0, sizes["pair"]), (1.0, sizes["pair"]),
+             (devices["MLB"]["gm"] / (2 * gm), sizes["load"])]
     return math.sqrt(sum(2 * (weight * pelgrom(device)) ** 2 for weight, device in terms))
+
+
+def tail_error(sized, found):
+    """Sigma of the difference read by pair b per unit of tail mismatch.
+
+    Unequal tails scale the differential current of one pair against the
+    other, so a relative tail error e moves the input that balances by
+    e times the differential current over the transconductance of the pair.
+    """
+    devices = found["devices"]
+    tail = devices["MTA"]
+    mismatch = math.sqrt(2) * pelgrom(sized["devices"]["tail"]) * tail["gm"] / tail["id"]
+    plus, minus = devices["MBP"], devices["MBN"]
+    slope = 2 * plus["gm"] * minus["gm"] / (plus["gm"] + minus["gm"])
+    return mismatch * abs(plus["id"] - minus["id"]) / slope
 
 
 def area(sized, factor):
@@ -594,9 +715,10 @@ def size_amplifier(cell, targets, tables, mult_sizing):
     point = config["corner"]
     vdd = POINTS[point][1]
     nfet, pfet = tables.get("nfet", point), tables.get("pfet", point)
-    ib = common["bias_current"]
+    ib = config.get("bias_current", common["bias_current"])
     planned = cell == "amp_planned"
-    beta = window["alpha"] if planned else config["beta"]
+    inverter = cell == "amp_invert"
+    beta = window["alpha"] if planned else 1.0 if inverter else config["beta"]
     input_table = nfet if groups["pair"]["type"] == "nfet" else pfet
     if planned != (groups["pair"]["type"] == "nfet"):
         raise SizerError(f"{cell}: the planned form takes an NMOS pair and the pass form a PMOS pair")
@@ -627,24 +749,30 @@ def size_amplifier(cell, targets, tables, mult_sizing):
         devices["cascode"] = size_group("cascode", groups["cascode"], pfet, branch, 0.3, 0.3)
         devices["load"] = size_group("load", groups["load"], nfet, branch)
     else:
-        level = config["vcm"]
-        half = pair_current(input_table, pair, gm1, 0.5, vdd - level - 1.1)
+        # each pair sits in its own well, so its body follows its source
+        half = pair_current(input_table, pair, gm1, 0.5, 0.0)
         devices["tail"] = member("tail", pout, 2 * half)
         half = devices["tail"]["nf"] * ib / pout["device"]["nf"] / 2
-        devices["load"] = size_group("load", groups["load"], nfet, half)
+        devices["load"] = size_group("load", groups["load"], nfet, 2 * half)
 
     # output stage from the second pole; the first node holds the driver's
     # gate and about a third more for the drains of the first stage
     crossing = 1 / config["tau"]
     cc = config["compensation"]
-    load = mim_cap(mim_side(common["load"]), point)
+    load = config["load"] if inverter else mim_cap(mim_side(common["load"]), point)
+    out_level = config["vcm"] if inverter else MID
     node1, node2 = 0.0, load
+    # the inverting stage sources the current of one full rule at the edge of
+    # the window, twice over so that its driver stays in control
+    least = 2 * config["load_conductance"] * config["swing"] * (LEVELS[-1] - MID) \
+        if inverter else 0.0
     for _ in range(4):
         gm2 = config["pole_ratio"] * crossing * (node1 * node2 + cc * (node1 + node2)) / cc
+        gm2 = max(gm2, least * groups["driver"]["gm_id"])
         devices["source"] = member("source", pout, gm2 / groups["driver"]["gm_id"])
         current = devices["source"]["nf"] * ib / pout["device"]["nf"]
-        devices["driver"] = size_group("driver", groups["driver"], nfet, current, MID)
-        entry = at_current(nfet, devices["driver"], current, MID)
+        devices["driver"] = size_group("driver", groups["driver"], nfet, current, out_level)
+        entry = at_current(nfet, devices["driver"], current, out_level)
         node1 = 1.3 * entry["cgg"]
         node2 = load + 2 * entry["cdd"]
     rz = config["zero_factor"] / entry["gm"]
@@ -673,29 +801,45 @@ def size_amplifier(cell, targets, tables, mult_sizing):
     operating = {"bias_current": ib, "beta": beta, "resistor_w": common["resistor_w"],
                  "cc_side": mim_side(config["compensation"]),
                  "rz_l": resistor_length(rz, common["resistor_w"]),
-                 "load_side": mim_side(common["load"]),
-                 "vb_resistance": common["vb_resistance"],
-                 "vb_decoupling": common["vb_decoupling"], "step": common["step"],
-                 "node_resistance": 1 / config["node_conductance"]}
+                 "step": common["step"], "node_resistance": 1 / config["node_conductance"]}
+    if inverter:
+        operating.update({"vcm": config["vcm"], "swing": config["swing"],
+                          "load_capacitance": config["load"],
+                          "load_resistance": 1 / config["load_conductance"],
+                          "load_conductance": config["load_conductance"]})
+    else:
+        operating.update({"load_side": mim_side(common["load"]),
+                          "vb_resistance": common["vb_resistance"],
+                          "vb_decoupling": common["vb_decoupling"]})
     if planned:
         operating["tap_offset"] = window["offset"]
         operating["vb_ratio"] = round(window["offset"] / (1 - window["alpha"]), 6)
-    else:
+    elif not inverter:
         operating["vcm"] = config["vcm"]
         operating["vr"] = round((config["vcm"] - beta * MID) / (1 - beta), 6)
 
     sized = {"cell": cell, "devices": devices, "operating": operating}
     # the divider is compensated at tt, so that the MIM corners move its
     # capacitive ratio by about the same amount either way
-    nominal = operating_point(tables, sized, "tt", MID)
-    operating.update(feedback(common, beta, input_capacitance(nominal["devices"]["MIN"], pair)))
+    if not inverter:
+        nominal = operating_point(tables, sized, "tt", MID)
+        if planned:
+            tap_gate = input_capacitance(nominal["devices"]["MIN"], pair)
+        else:
+            tap_gate = input_capacitance(nominal["devices"]["MBN"], pair, HALF)
+        operating.update(feedback(common, beta, tap_gate))
     found = operating_point(tables, sized, point, MID)
     if planned:
         cells = node_capacitance(tables, mult_sizing, point, window["alpha"], window["offset"])
+        own = input_capacitance(found["devices"]["MIP"], pair)
+    elif inverter:
+        cells = config["node_capacitance"]
+        own = input_capacitance(found["devices"]["MAN"], pair, HALF)
     else:
         cells = config["node_capacitance"]
+        own = driven_capacitance(found["devices"]["MAP"], pair)
     operating["cells_capacitance"] = cells
-    operating["node_capacitance"] = cells + input_capacitance(found["devices"]["MIP"], pair)
+    operating["node_capacitance"] = cells + own
     return sized
 
 
@@ -721,7 +865,13 @@ def predict(tables, sized, common):
             for name, entry in found["point"]["devices"].items():
                 headroom[name] = min(headroom.get(name, math.inf), entry["headroom"])
         sigma = offset_sigma(sized, middle["point"])
-        points[point] = {
+        entry = {}
+        if sized["cell"] in DIFFERENCE:
+            top = by_level[LEVELS[-1]]["point"]
+            high = math.hypot(offset_sigma(sized, top), tail_error(sized, top))
+            entry["offset_high_out_mv"] = high / beta * 1e3
+        points[point] = entry
+        entry.update({
             "gain_db": {str(level): found["gain_db"] for level, found in by_level.items()},
             "ugf_mhz": middle["ugf"] / 1e6, "margin_deg": middle["margin"],
             "tau_ns": fall["tau"] * 1e9,
@@ -730,11 +880,17 @@ def predict(tables, sized, common):
             "supply_ua": max(found["point"]["supply"] for found in by_level.values()) * 1e6,
             "offset_input_mv": sigma * 1e3, "offset_out_mv": sigma / beta * 1e3,
             "headroom_v": headroom,
-            "gm1_us": middle["point"]["devices"]["MIP"]["gm"] * 1e6,
+            "gm1_us": middle["point"]["devices"][
+                "MIP" if sized["cell"] == "amp_planned" else "MBN"]["gm"] * 1e6,
             "cc_ff": middle["parts"]["cc"] * 1e15,
             "node1_ff": middle["node1"] * 1e15, "node2_ff": middle["node2"] * 1e15,
-        }
+        })
     factor = common["layout_factor"]
+    if sized["cell"] == "amp_invert":
+        return {"cell": sized["cell"], "beta": beta, "points": points,
+                "area_um2": area(sized, factor), "node_tau_ns": node_tau * 1e9,
+                "tap_capacitance_ff": (operating["node_capacitance"] -
+                                       operating["cells_capacitance"]) * 1e15}
     network_total, resistors, capacitors = network_area(sized, factor)
     total = resistance(operating["rtop_l"], operating["resistor_w"], "ff") + \
         resistance(operating["rbot_l"], operating["resistor_w"], "ff")

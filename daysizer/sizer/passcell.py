@@ -54,6 +54,14 @@ MIM_EDGE    = 0.15
 # the servo's output stage keeps this much above its saturation voltage
 SOURCE_MARGIN = 0.05
 
+# the loop gain is read at this frequency, where the break in the loop
+# bench is already open
+LOOP_LOW = 1e4
+
+# a falling rule has settled F to 1% of the step once its weight is this
+# fraction of the full weight beside one rule at full scale, y9 - y1 being 1 V
+FALL_LEVEL = 0.005
+
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -413,13 +421,14 @@ def capacitor_value(side):
 
 
 def servo_settling(tables, point, network, devices, servo):
-    """1% settling of a rule stepped from off to full scale, in three phases.
+    """1% settling of a rule stepped from off to full scale and back.
 
-    The gate slews from where an idle replica sits to the supply, because the
-    activation node runs high while the replica is off and the amplifier winds up.
-    The first stage must then lift its output node back to the second stage's
-    gate voltage with the small error the replica shows at a full gate. The
-    loop then settles with C / (gm1 gm_R / g_R) and the node pole.
+    On the rise the gate slews from where an idle replica sits to the supply,
+    because the activation node runs high while the replica is off and the
+    amplifier winds up. The first stage must then lift its output node back to
+    the second stage's gate voltage with the small error the replica shows at
+    a full gate, and the gate comes down from the supply with that error. The
+    ringing of the loop where its phase margin is small is left out.
     """
     rule = network.rule
     vdd = POINTS[point][1]
@@ -444,8 +453,89 @@ def servo_settling(tables, point, network, devices, servo):
     windup = node * stage["vgs"] / pull
 
     loop = compensation * replica["gds"] / (found["I2"]["gm"] * replica["gm"])
-    return {"slew": slew, "windup": windup, "loop": loop, "load": load,
-            "compensation": compensation, "error": error}
+
+    # from the supply the gate comes down with the error that the replica shows
+    # there, which shrinks with the gate, so the descent is an exponential on the
+    # chord; it ends once the weight is within 2%, which settles F to 1%
+    excess = vdd - gate
+    allowed = 0.02 * rule["vr"] * replica["gds"] / replica["gm"]
+    chord = compensation * excess / (found["I2"]["gm"] * error)
+    descent = chord * math.log(max(excess / allowed, 1.0))
+
+    # on the fall edge the replica pulls its drain to rlo, so the first stage
+    # pulls the gate down through the capacitor with the whole of vr
+    fall_pull = servo["tail_current"] * math.tanh(rule["vr"] * found["I2"]["gm_id"] / 2)
+    fall = compensation * (gate - network.gate(FALL_LEVEL)) / fall_pull
+    return {"slew": slew, "windup": windup, "loop": loop, "descent": descent, "load": load,
+            "compensation": compensation, "error": error, "fall": fall}
+
+
+def servo_loop(tables, point, network, devices, servo, activation):
+    """Loop gain, unity-gain frequency and phase margin of the servo by hand.
+
+    The first stage integrates on the capacitor into the second stage, the
+    replica turns the gate into a drain current, and the activation node turns
+    that back into a voltage on its own capacitance and the replica's drain
+    conductance. The split second-stage pole, its right-half-plane zero and
+    the doublet of the mirror loads come on top.
+    """
+    rule = network.rule
+    nfet = tables.get("nfet", point)
+    gate = network.gate(activation)
+    found, _ = servo_point(tables, point, devices, rule, servo, gate)
+    replica, stage, entry = found["R"], found["G"], found["I2"]
+    compensation = capacitor_value(servo["capacitor"])
+
+    def output(name):
+        return device_quantity(tables, point, devices, name, found[name], "gds_id") * \
+            found[name]["id"]
+
+    def capacitance(name, quantity):
+        return device_capacitance(tables, point, devices, name, found[name], quantity)
+
+    # gains
+    first = entry["gm"] / (output("I2") + output("L2"))
+    second = stage["gm"] / (output("G") + output("S"))
+    direct = first * second * replica["gm"] / replica["gds"]
+    dominant = entry["gm"] / (compensation * first * second)
+
+    # poles and zeros
+    activation_node = capacitance("I2", "cgs_w") / 2 + capacitance("R", "cdd_w")
+    gate_node = (3 * gate_capacitance(nfet, devices["pass"], gate, rule["vcm"])
+                 + capacitance("S", "cdd_w") + capacitance("G", "cdd_w"))
+    first_node = capacitance("G", "cgg_w") + capacitance("I2", "cdd_w") + capacitance("L2", "cdd_w")
+    split = stage["gm"] * compensation / (gate_node * first_node
+                                          + compensation * (gate_node + first_node))
+    poles = (replica["gds"] / activation_node, split)
+    zero = stage["gm"] / compensation
+    mirror = found["L1"]["gm"] / (capacitance("L1", "cgg_w") + capacitance("L2", "cgg_w"))
+
+    def gain(omega):
+        value = direct / (1 + 1j * omega / dominant) * (1 - 1j * omega / zero)
+        value = value * (1 + 1j * omega / (2 * mirror)) / (1 + 1j * omega / mirror)
+        for pole in poles:
+            value = value / (1 + 1j * omega / pole)
+        return value
+
+    low, high = 1e3, 1e11
+    if abs(gain(low)) < 1 or abs(gain(high)) > 1:
+        raise SizerError(f"servo loop at {point}: no unity crossing between 1 krad/s and "
+                         "100 Grad/s")
+    crossing = brentq(lambda omega: math.log(abs(gain(omega))), low, high, xtol=1e-3)
+    margin = 180 + math.degrees(np.angle(gain(crossing)))
+    if margin > 180:
+        margin -= 360
+    return {"dc_gain": 20 * math.log10(direct),
+            "gain_low": 20 * math.log10(abs(gain(2 * math.pi * LOOP_LOW))),
+            "unity": crossing / (2 * math.pi),
+            "margin": margin, "activation_pole": poles[0] / (2 * math.pi),
+            "gate_pole": poles[1] / (2 * math.pi), "mirror_pole": mirror / (2 * math.pi),
+            "activation_node": activation_node}
+
+
+def device_quantity(tables, point, devices, name, entry, quantity):
+    return device_capacitance(tables, point, devices, name, entry, quantity) / \
+        devices[GROUP_OF[name]]["w"]
 
 
 def device_capacitance(tables, point, devices, name, entry, quantity):
@@ -516,7 +606,12 @@ def size_passcell(targets, tables, points, matching):
             "servo_slew": speed["slew"], "servo_windup": speed["windup"],
             "servo_loop": speed["loop"], "servo_error_at_supply": speed["error"],
             "gate_load": speed["load"],
-            "settling": speed["slew"] + speed["windup"] + math.log(100) * (speed["loop"] + tau),
+            "servo_descent": speed["descent"],
+            "settling": speed["slew"] + speed["windup"] + speed["descent"] + math.log(100) * tau,
+            "fall": speed["fall"] + math.log(100) * tau,
+            "idle_conductance": network.weight(IDLE),
+            "loop": {str(level): servo_loop(tables, point, network, devices, servo, level)
+                     for level in (1 / 9, 1.0)},
             "servo_offset": offset, "spread": spreads,
             "spread_equal": spread_at_equal(spreads[str(1 / 9)]),
             "supply": 9 * (found_servo["T"]["id"] + found_servo["S"]["id"]),

@@ -16,7 +16,8 @@ from daysizer.sizer.common import CI_CORNERS, POINTS
 ROOT = Path(__file__).resolve().parent.parent.parent
 SIZED = ROOT / "build" / "sizing"
 WORK = study.STUDY / "amplifier"
-FORMS = {"amp_planned": "planned", "amp_pass": "pass"}
+FORMS = {"amp_planned": "planned", "amp_pass": "pass", "amp_invert": "pass"}
+DIFFERENCE = ("amp_pass", "amp_invert")
 BENCHES = ("loop", "step", "op")
 SEEDS = range(1, 41)
 MC_CORNER = "tt"
@@ -34,6 +35,11 @@ SUPPLY = 60.0
 STEP = 0.5
 BAND = 0.01 * STEP * 1e3
 OFFSET = 2.2
+# a y- offset d of one rule moves s- by d times the rule's share of the
+# conductance, and out by that over the pass form's beta of 0.2; the offset
+# bench sets nine equal shares
+PASS_GAIN = 5.0
+SHARES = 9
 AREA = 1500.0
 LOAD_AREA = 500.0
 NETWORK_AREA = 600.0
@@ -53,6 +59,10 @@ LEVELS = (("0p4", "0.4"), ("0p9", "0.9"), ("1p4", "1.4"))
 # the reference node's resistance
 SETTLED_OUT = 0.1
 SETTLED_OFFSET = 50.0
+# y- moves by this fraction of a consequent step
+INVERTED_SWING = 0.1
+VCM = 0.30
+MID = 0.9
 
 
 class CheckError(Exception):
@@ -116,24 +126,41 @@ EXPECT = {
 }
 
 
+def output_level(cell, level):
+    """Level of out for an external level; the inverting stage gives y-."""
+    if cell == "amp_invert":
+        return VCM - INVERTED_SWING * (level - MID)
+    return level
+
+
 def run_bench(job):
     cell, bench, point, deck, netlist_path, work = job
     corner, extra = point_args(point)
     folder = Path(work) / f"{cell}_{bench}_{point}"
     found = spice.run(deck, corner, folder, includes=[netlist_path], expect=EXPECT[bench], **extra)
+    scale = INVERTED_SWING if cell == "amp_invert" else 1.0
     if bench == "op":
         for tag, level in LEVELS:
-            if abs(found[f"out_{tag}"] - float(level)) > SETTLED_OUT:
+            wanted = output_level(cell, float(level))
+            if abs(found[f"out_{tag}"] - wanted) > SETTLED_OUT * scale:
                 raise CheckError(f"{folder}: out reads {found[f'out_{tag}']:.3f} V for "
-                                 f"{level} V; the loop did not settle")
-    if bench == "step" and abs(found["step_v"] - STEP) > SETTLED_OUT:
-        raise CheckError(f"{folder}: out stepped by {found['step_v']:.3f} V, not {STEP} V")
+                                 f"{wanted:.3f} V; the loop did not settle")
+    if bench == "step":
+        wanted = output_level(cell, MID + STEP) - output_level(cell, MID)
+        if abs(found["step_v"] - wanted) > SETTLED_OUT * scale:
+            raise CheckError(f"{folder}: out stepped by {found['step_v']:.3f} V, not "
+                             f"{wanted:.3f} V")
     return job[:3], found
+
+
+def sample_names():
+    return [f"offset_{cell}{tag}_mv" for cell in FORMS
+            for tag in ("", "_high") if cell in DIFFERENCE or not tag]
 
 
 def run_sample(job):
     seed, deck, includes, work = job
-    names = [f"offset_{cell}_mv" for cell in FORMS]
+    names = sample_names()
     folder = Path(work) / f"offset_{seed:02d}"
     found = spice.run(deck, MC_CORNER, folder, includes=includes, expect=names, seed=seed)
     for name in names:
@@ -147,56 +174,98 @@ def run_sample(job):
 # ----------------------------------------------------------------------------
 
 def form_rows(cell, predicted, simulated, checked):
-    """Rows of one form from its predicted figures and the bench figures."""
+    """Rows of one configuration from its predicted figures and the bench figures."""
     form = FORMS[cell]
+    inverter = cell == "amp_invert"
     rows = []
 
     def add(row_name, point, figure, unit, value, sim, bench, tolerance, limit=None):
         rows.append(study.row(form, row_name, point, figure, unit, value, sim,
                               bench if sim is not None else "hand", tolerance, limit))
 
+    # the inverting stage's figures carry its name, so they stay apart from
+    # the output amplifier's rows of the same form
+    name = "inverting stage, " if inverter else ""
     for point, figures in predicted["points"].items():
         loop = simulated.get((cell, "loop", point))
         step = simulated.get((cell, "step", point))
         op = simulated.get((cell, "op", point))
 
         for tag, level in LEVELS:
-            add("gain", point, f"open-loop DC gain, out at {level} V", "dB",
+            where = f"consequent at {level} V" if inverter else f"out at {level} V"
+            add("gain", point, f"{name}open-loop DC gain, {where}", "dB",
                 figures["gain_db"][level], op and op[f"gain_{tag}_db"], "amp_op", GAIN_DB,
-                {"min": GAIN})
-        add("loop", point, "unity-gain frequency of the loop, out at 0.9 V", "MHz",
+                None if inverter else {"min": GAIN})
+        add("loop", point, f"{name}unity-gain frequency of the loop, out at "
+            f"{'Vcm' if inverter else '0.9 V'}", "MHz",
             figures["ugf_mhz"], loop and loop["ugf_mhz"], "amp_loop", RATIO)
-        add("loop", point, "phase margin with the feedback network", "deg",
+        add("loop", point, f"{name}phase margin with the "
+            f"{'rule load' if inverter else 'feedback network'}", "deg",
             figures["margin_deg"], loop and loop["margin_deg"], "amp_loop", PHASE,
             {"min": MARGIN})
-        add("loop", point, "closed-loop time constant, 10 mV step", "ns", figures["tau_ns"],
-            step and step["tau_ns"], "amp_step", RATIO, {"max": TAU})
+        add("loop", point, f"{name}closed-loop time constant, "
+            f"{'1 mV' if inverter else '10 mV'} step", "ns", figures["tau_ns"],
+            step and step["tau_ns"], "amp_step", RATIO, None if inverter else {"max": TAU})
         for edge in ("rise", "fall"):
+            if inverter:
+                add("settling", point, f"{name}1% settling of y- after a 0.5 V consequent "
+                    f"step, {edge} edge", "ns", figures[f"settling_{edge}_ns"],
+                    step and step[f"settle_{edge}_ns"], "amp_step", RATIO)
+                continue
             add("settling", point, f"1% settling of a 0.5 V step behind the summing node, "
                 f"{edge} edge", "ns", figures[f"settling_{edge}_ns"],
                 step and step[f"settle_{edge}_ns"], "amp_step", RATIO, {"max": SETTLING})
             add("settling", point, f"error left 100 ns after the {edge} edge", "mV",
                 figures[f"residue_{edge}_mv"], step and step[f"left_{edge}_mv"], "amp_step",
                 RESIDUE, {"max": BAND})
-        add("supply", point, "supply current with the bias current, worst output level", "uA",
-            figures["supply_ua"],
+        add("supply", point, f"{name}supply current with the bias current, worst "
+            f"{'consequent' if inverter else 'output level'}", "uA", figures["supply_ua"],
             op and max(op[f"supply_{tag}"] for tag, _ in LEVELS) * 1e6, "amp_op", RATIO,
-            {"max": SUPPLY})
+            None if inverter else {"max": SUPPLY})
 
         if op is not None:
             device, value = least_headroom(op)
         else:
             device = min(figures["headroom_v"], key=lambda key: figures["headroom_v"][key])
             value = None
-        add("headroom", point, f"least VDS - VDSAT over out 0.4 V to 1.4 V ({device})", "V",
+        span = "consequent 0.4 V to 1.4 V" if inverter else "out 0.4 V to 1.4 V"
+        add("headroom", point, f"{name}least VDS - VDSAT over {span} ({device})", "V",
             figures["headroom_v"][device], value, "amp_op", HEADROOM, {"min": 0.0})
 
-        offset = checked.get(cell) if point == MC_CORNER else None
+        mc = point == MC_CORNER
+        if inverter:
+            sigma = figures["offset_out_mv"]
+            high = figures["offset_high_out_mv"]
+            add("offset", point, f"{name}offset sigma of y-", "mV", sigma,
+                checked.get(cell) if mc else None, "amp_offset", RATIO)
+            add("offset", point, f"{name}offset sigma of y-, consequent at 1.4 V", "mV", high,
+                checked.get(cell + "_high") if mc else None, "amp_offset", RATIO)
+            for label, factor in (("one full rule", PASS_GAIN),
+                                  ("nine rules at a ninth", PASS_GAIN / math.sqrt(SHARES))):
+                found = checked.get(cell)
+                add("offset", point, f"{name}offset sigma at out, {label}", "mV",
+                    sigma * factor, found * factor if mc and found is not None else None,
+                    "amp_offset", RATIO)
+            continue
         add("offset", point, "input offset sigma referred to out", "mV",
-            figures["offset_out_mv"], offset, "amp_offset", RATIO, {"max": OFFSET})
+            figures["offset_out_mv"], checked.get(cell) if mc else None, "amp_offset", RATIO,
+            {"max": OFFSET})
+        if cell in DIFFERENCE:
+            add("offset", point, "input offset sigma referred to out, out at 1.4 V", "mV",
+                figures["offset_high_out_mv"], checked.get(cell + "_high") if mc else None,
+                "amp_offset", RATIO)
 
-    add("area", "all", "amplifier devices and compensation", "um2", predicted["area_um2"], None,
-        "hand", RATIO, {"max": AREA})
+    add("area", "all", "inverting stage devices and compensation" if inverter else
+        "amplifier devices and compensation", "um2", predicted["area_um2"], None, "hand", RATIO,
+        None if inverter else {"max": AREA})
+    if inverter:
+        add("area", "all", f"{name}nine stages", "um2", SHARES * predicted["area_um2"], None,
+            "hand", RATIO)
+        add("supply", "ff", f"{name}nine stages, worst consequent", "uA",
+            SHARES * predicted["points"]["ff"]["supply_ua"], None, "hand", RATIO)
+        add("loop", "all", f"{name}time constant of the divider tap with its gate load",
+            "ns", predicted["node_tau_ns"], None, "hand", RATIO)
+        return rows
     add("area", "all", "1 pF MIM load", "um2", predicted["load_area_um2"], None, "hand", RATIO,
         {"max": LOAD_AREA})
     add("area", "all", "feedback network capacitors", "um2", predicted["network_capacitor_um2"],
@@ -254,8 +323,10 @@ def run(sized=SIZED, work=WORK, crossings=False):
         simulated = dict(pool.map(run_bench, jobs))
         offsets = dict(pool.map(run_sample, samples))
 
-    checked = {cell: sigma(offsets[seed][f"offset_{cell}_mv"] for seed in SEEDS)
-               / predicted[cell]["beta"] for cell in FORMS}
+    checked = {name.removeprefix("offset_").removesuffix("_mv"):
+               sigma(offsets[seed][name] for seed in SEEDS) for name in sample_names()}
+    for name in checked:
+        checked[name] /= predicted[name.removesuffix("_high")]["beta"]
     rows, failures = [], []
     for cell in FORMS:
         rows += form_rows(cell, predicted[cell], simulated, checked)

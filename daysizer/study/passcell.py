@@ -13,7 +13,7 @@ import jinja2
 import numpy as np
 
 from daysizer import cells, netlist, opcheck, sizing, spice, study, surface
-from daysizer.sizer.passcell import CHIP_TEST, LINEARITY_LEVELS
+from daysizer.sizer.passcell import CHIP_TEST, LINEARITY_LEVELS, LOOP_LOW
 
 NAME    = "passcell"
 FORM    = "pass"
@@ -26,11 +26,12 @@ SEEDS               = tuple(range(1, SAMPLES + 1))
 WORKERS             = 4
 CORNERS             = ("tt", "ss", "ff")
 MONTE_CARLO_CORNERS = ("tt", "ss")
-SETTLE_CORNERS      = ("ss", "tt")
+LOOP_LEVELS         = (("ninth", 1 / 9), ("full", 1.0))
 
-# ss process at -40 C, on the 1.62 V that spice.run gives ss
-COLD      = ("ss_cold", "ss", -40)
-OP_POINTS = tuple((corner, corner, None) for corner in CORNERS) + (COLD,)
+# crossings as process, temperature and supply; None keeps the corner's own
+CROSSINGS      = (("ss_cold", "ss", -40, None), ("ff_hot", "ff", 85, 1.62))
+OP_POINTS      = tuple((corner, corner, None, None) for corner in CORNERS) + CROSSINGS
+SETTLE_POINTS  = (("ss", "ss", None, None), ("tt", "tt", None, None)) + CROSSINGS
 
 NETWORK_POINTS = ((-0.3, -0.3), (0.3, 0.3), (0.5, 0.5))
 EQUAL          = 1 / 9
@@ -65,10 +66,24 @@ SUPPLY               = {"ratio": 1.2}
 RATIO                = {"ratio": 2.0}
 
 # settle bench, times in ns and the nudge of rule 1's taps in V
-TIMES             = {"t_nudge": 50.0, "t_step": 300.0, "t_end": 3000.0}
+TIMES             = {"t_nudge": 50.0, "t_step": 300.0, "t_fall": 1700.0, "t_end": 2600.0}
 NUDGE             = 0.002
 STEP_MV           = 500.0
 STEP_TOLERANCE_MV = 50.0
+
+# loop and idle rows. The specification sets no phase margin for the servo,
+# so 45 degrees is used; the idle conductance is read against 0.1% of full scale.
+GAIN_TOLERANCE_DB   = 6.0
+MARGIN_TOLERANCE    = 15.0
+MARGIN_LIMIT_DEG    = 45.0
+IDLE_LIMIT_PCT      = 0.1
+IDLE_TOLERANCE_PCT  = 0.05
+
+# hold bench, times in ns; a settled gate moves by less than the limit over
+# the last window
+HOLD                = {"t_kick": 1000.0, "t_end": 4000.0, "t_window": 1000.0}
+HOLD_LIMIT_MV       = 1.0
+HOLD_TOLERANCE_MV   = 1.0
 
 
 class PassError(Exception):
@@ -145,7 +160,7 @@ def network_places(predicted, points):
 def cell_figures():
     return [f"{kind}_{side}_{level}_{unit}" for kind, unit in (("conductance", "us"),
                                                                ("injection", "na"))
-            for side in ("plus", "minus") for level in ("ninth", "full")]
+            for side in ("plus", "minus") for level in ("idle", "ninth", "full")]
 
 
 def op_figures(rows):
@@ -167,12 +182,16 @@ def jobs_of(size, predicted, prediction_rows, points, runs, cell_netlist):
     settle_text = render("pass_settle.sp.j2", size, nudge=NUDGE,
                          amplifier_input=predicted["amplifier_input"], **TIMES)
 
-    def job(text, corner, folder, expect, temp=None, seed=None):
-        return (text, corner, str(runs / folder), str(cell_netlist), expect, temp, seed)
+    def job(text, corner, folder, expect, temp=None, seed=None, vdd=None):
+        return (text, corner, str(runs / folder), str(cell_netlist), expect, temp, seed, vdd)
 
+    loop = [(corner, name, render("pass_loop.sp.j2", size, activation=activation,
+                                  low=LOOP_LOW))
+            for corner in CORNERS for name, activation in LOOP_LEVELS]
     jobs = {
-        "op": [job(cell_text, process, f"op_{name}", op_figures(prediction_rows), temp)
-               for name, process, temp in OP_POINTS],
+        "op": [job(cell_text, process, f"op_{name}", op_figures(prediction_rows), temp,
+                   vdd=vdd)
+               for name, process, temp, vdd in OP_POINTS],
         "cell": [job(cell_text, corner, f"cell_{corner}/seed{seed}", cell_figures(), seed=seed)
                  for corner in MONTE_CARLO_CORNERS for seed in SEEDS],
         "network": [job(render("pass_network.sp.j2", size, states=states), corner,
@@ -181,16 +200,22 @@ def jobs_of(size, predicted, prediction_rows, points, runs, cell_netlist):
         "spread": [job(render("pass_network.sp.j2", size, states=spread_states), "tt",
                        f"spread/seed{seed}", ["f_equal_mv", "f_offset_mv"], seed=seed)
                    for seed in SEEDS],
-        "settle": [job(settle_text, corner, f"settle_{corner}", ["points"])
-                   for corner in SETTLE_CORNERS],
+        "settle": [job(settle_text, process, f"settle_{name}", ["points"], temp, vdd=vdd)
+                   for name, process, temp, vdd in SETTLE_POINTS],
+        "loop": [job(text, corner, f"loop_{corner}_{name}",
+                     ["unity_mhz", "margin_deg", "gain_low_db", "servo_error_mv"])
+                 for corner, name, text in loop],
+        "hold": [job(render("pass_hold.sp.j2", size, activation=activation, **HOLD), corner,
+                     f"hold_{corner}_{name}", ["gate_swing_mv"])
+                 for corner in CORNERS for name, activation in LOOP_LEVELS],
     }
     return jobs, places
 
 
 def one_run(job):
-    text, corner, folder, cell_netlist, expect, temp, seed = job
+    text, corner, folder, cell_netlist, expect, temp, seed, vdd = job
     return spice.run(text, corner, folder, includes=[cell_netlist], expect=expect, temp=temp,
-                     seed=seed)
+                     seed=seed, vdd=vdd)
 
 
 def run_all(jobs, workers=WORKERS):
@@ -242,8 +267,9 @@ def relative_sigma(samples, name):
     return sigma(values) / mean * 100
 
 
-def settling_figures(path, nudge_at, step_at):
-    """Node time constant from the nudge, 1% settling after the step (ns), and the step."""
+def settling_figures(path, nudge_at, step_at, fall_at):
+    """Node time constant from the nudge, and the 1% settling (ns) and step (mV) of
+    the rise and of the fall."""
     path = Path(path)
     if not path.is_file():
         raise PassError(f"{path}: settle waveform not found")
@@ -254,8 +280,8 @@ def settling_figures(path, nudge_at, step_at):
     if data.shape[1] < 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
         raise PassError(f"{path}: waveform of shape {data.shape} is not a settle run")
     time, out = data[:, 0] * 1e9, data[:, 1]
-    if not time[0] <= nudge_at < step_at < time[-1]:
-        raise PassError(f"{path}: the run does not span the nudge and the step")
+    if not time[0] <= nudge_at < step_at < fall_at < time[-1]:
+        raise PassError(f"{path}: the run does not span the nudge and both edges")
 
     def level(at):
         return float(np.interp(at, time, out))
@@ -272,17 +298,24 @@ def settling_figures(path, nudge_at, step_at):
     fraction = (mark - out[index - 1]) / (out[index] - out[index - 1])
     node_tau = time[index - 1] + fraction * (time[index] - time[index - 1]) - nudge_at
 
-    start, final = level(step_at), float(out[-1])
+    rise = edge_settling(time, out, step_at, fall_at, f"{path}: rise")
+    fall = edge_settling(time, out, fall_at, time[-1], f"{path}: fall")
+    return node_tau, rise[0], rise[1], fall[0], fall[1]
+
+
+def edge_settling(time, out, start_at, end_at, where):
+    """1% settling of one edge about the last sample before end_at, and its step."""
+    inside = (time > start_at) & (time <= end_at)
+    start, final = float(np.interp(start_at, time, out)), float(out[inside][-1])
     band = 0.01 * abs(final - start)
     if band == 0:
-        raise PassError(f"{path}: the step did not move the output")
-    outside = np.flatnonzero((time > step_at) & (np.abs(out - final) > band))
+        raise PassError(f"{where}: the step did not move the output")
+    outside = np.flatnonzero(inside & (np.abs(out - final) > band))
     if outside.size == 0:
-        raise PassError(f"{path}: no sample after the step lies outside the band")
-    settle = time[outside[-1]] - step_at
-    if time[outside[-1]] > time[-1] - 0.2 * (time[-1] - step_at):
-        raise PassError(f"{path}: the output had not settled by the end of the run")
-    return node_tau, settle, (final - start) * 1e3
+        raise PassError(f"{where}: no sample after the step lies outside the band")
+    if time[outside[-1]] > end_at - 0.2 * (end_at - start_at):
+        raise PassError(f"{where}: the output had not settled by the end of the edge")
+    return time[outside[-1]] - start_at, (final - start) * 1e3
 
 
 # ----------------------------------------------------------------------------
@@ -296,7 +329,7 @@ def row(name, corner, figure, unit, predicted, simulated, simulation, tolerance,
 
 def operating_rows(predicted, prediction_rows, found, operating):
     rows = []
-    for name, _, _ in OP_POINTS:
+    for name, _, _, _ in OP_POINTS:
         point, sample = predicted["points"][name], found[name]
         servo_held(sample, f"pass_cell at {name}", SERVO_NOMINAL_MV)
         rows.append(row("headroom", name, "full-scale gate", "V", point["gate_full"],
@@ -309,6 +342,7 @@ def operating_rows(predicted, prediction_rows, found, operating):
         rows.append(row("gain", name, f"pass conductance at full scale over {target:g} uS", "1",
                         point["weight_full"] * 1e6 / target,
                         sample["conductance_plus_full_us"] / target, "pass_cell", CONDUCTANCE))
+        rows.append(idle_row(name, point["idle_conductance"] * 1e6, sample, target))
         ratio = sample["conductance_plus_ninth_us"] / sample["conductance_plus_full_us"] * 9
         rows.append(row("surface", name, "weight at 1/9 over 1/9 of full scale, less one", "%",
                         point["weight_ninth"] * 100, (ratio - 1) * 100, "pass_cell",
@@ -319,6 +353,15 @@ def operating_rows(predicted, prediction_rows, found, operating):
                     SUPPLY, {"max": CELLS_SUPPLY_LIMIT_UA}))
     held_to_operating_point(prediction_rows, found)
     return rows
+
+
+def idle_row(corner, predicted_us, sample, target_us):
+    """Pass conductance of an idle rule, the larger side, as a share of full scale."""
+    found = largest_magnitude([sample["conductance_plus_idle_us"],
+                               sample["conductance_minus_idle_us"]])
+    return row("gain", corner, "pass conductance at zero activation over full scale", "%",
+               predicted_us / target_us * 100, abs(found) / target_us * 100, "pass_cell",
+               {"abs": IDLE_TOLERANCE_PCT}, {"max": IDLE_LIMIT_PCT})
 
 
 def held_to_operating_point(prediction_rows, found):
@@ -395,20 +438,59 @@ def spread_rows(predicted, spread):
 
 def settle_rows(predicted, runs):
     rows = []
-    for corner in SETTLE_CORNERS:
+    for corner, _, _, _ in SETTLE_POINTS:
         point = predicted["points"][corner]
-        node_tau, settle, step = settling_figures(Path(runs) / f"settle_{corner}" / "settle.txt",
-                                                  TIMES["t_nudge"], TIMES["t_step"])
-        if abs(step - STEP_MV) > STEP_TOLERANCE_MV:
-            raise PassError(f"pass_settle at {corner}: the step moved F by {step:.1f} mV, "
-                            f"not {STEP_MV:g} mV")
+        node_tau, settle, step, fall, drop = settling_figures(
+            Path(runs) / f"settle_{corner}" / "settle.txt", TIMES["t_nudge"], TIMES["t_step"],
+            TIMES["t_fall"])
+        for edge, moved in (("rise", step), ("fall", -drop)):
+            if abs(moved - STEP_MV) > STEP_TOLERANCE_MV:
+                raise PassError(f"pass_settle at {corner}: the {edge} moved F by {moved:.1f} "
+                                f"mV, not {STEP_MV:g} mV")
         rows.append(row("settling", corner, "node time constant, one rule at full scale", "ns",
                         point["node_tau"] * 1e9, node_tau, "pass_settle", RATIO,
                         {"max": NODE_LIMIT_NS}))
         rows.append(row("settling", corner, "1% settling after rule 9 steps to full scale "
                         "beside rule 1", "ns", point["settling"] * 1e9, settle, "pass_settle",
                         RATIO, {"max": SETTLING_LIMIT_NS}))
+        rows.append(row("settling", corner, "1% settling after rule 9 falls back to zero "
+                        "beside rule 1", "ns", point["fall"] * 1e9, fall, "pass_settle", RATIO,
+                        {"max": SETTLING_LIMIT_NS}))
     return rows
+
+
+def loop_rows(predicted, loop, hold):
+    rows = []
+    runs, holds = iter(loop), iter(hold)
+    for corner in CORNERS:
+        for name, activation in LOOP_LEVELS:
+            found, held = next(runs), next(holds)
+            servo_held({"servo_error_mv": found["servo_error_mv"]},
+                       f"pass_loop at {corner}, {name}", SERVO_NOMINAL_MV)
+            hand = predicted["points"][corner]["loop"][str(activation)]
+            share = "1/9 of full scale" if name == "ninth" else "full scale"
+            rows.append(row("loop", corner, f"servo loop gain at 10 kHz, {share}", "dB",
+                            hand["gain_low"], found["gain_low_db"], "pass_loop",
+                            {"abs": GAIN_TOLERANCE_DB}))
+            rows.append(row("loop", corner, f"servo unity-gain frequency, {share}", "MHz",
+                            hand["unity"] / 1e6, found["unity_mhz"], "pass_loop", RATIO))
+            rows.append(row("loop", corner, f"servo phase margin, {share}", "deg",
+                            hand["margin"], found["margin_deg"], "pass_loop",
+                            {"abs": MARGIN_TOLERANCE}, {"min": MARGIN_LIMIT_DEG}))
+            rows.append(hold_row(corner, share, hand["margin"],
+                                 predicted["points"][corner]["servo_top"], held["gate_swing_mv"]))
+    return rows
+
+
+def hold_row(corner, share, margin, top, swing):
+    """Gate swing of a held rule; a loop the hand model leaves without phase
+    margin is taken to swing its gate between ground and the servo's top."""
+    if margin > 0:
+        predicted, tolerance = 0.0, {"abs": HOLD_TOLERANCE_MV}
+    else:
+        predicted, tolerance = top * 1e3, RATIO
+    return row("loop", corner, f"gate swing 2 us after a 10% activation step, {share}", "mV",
+               predicted, swing, "pass_hold", tolerance, {"max": HOLD_LIMIT_MV})
 
 
 def hand_rows(predicted):
@@ -420,9 +502,6 @@ def hand_rows(predicted):
                             f"({worst['x1']:.1f}, {worst['x2']:.1f})", "mV",
                             abs(worst["f"] - worst["ideal"]) * 1e3, None, "hand", RATIO,
                             {"max": SURFACE_LIMIT_MV}))
-        if corner == "ff_hot":
-            rows.append(row("headroom", corner, "full-scale gate", "V", point["gate_full"], None,
-                            "hand", RATIO, {"max": point["servo_top"]}))
         for level in LINEARITY_LEVELS:
             rows.append(row("surface", corner, f"weight at {level:g} over {level:g} of full scale, "
                             "less one", "%", point["linearity"][str(level)] * 100, None, "hand",
@@ -438,6 +517,13 @@ def hand_rows(predicted):
 # Study
 # ----------------------------------------------------------------------------
 
+def set_samples(count):
+    """Seeds 1 to count for every Monte Carlo run of the check."""
+    global SAMPLES, SEEDS
+    SAMPLES = count
+    SEEDS = tuple(range(1, count + 1))
+
+
 def run(sized=SIZED, runs=RUNS, points_path=SURFACE, workers=WORKERS):
     size, predicted, prediction_rows = read_sized(sized)
     points = surface.read(points_path)
@@ -448,7 +534,7 @@ def run(sized=SIZED, runs=RUNS, points_path=SURFACE, workers=WORKERS):
 
     jobs, places = jobs_of(size, predicted, prediction_rows, points, runs, cell_netlist.resolve())
     found = run_all(jobs, workers)
-    operating = {name: sample for (name, _, _), sample in zip(OP_POINTS, found["op"])}
+    operating = {name: sample for (name, _, _, _), sample in zip(OP_POINTS, found["op"])}
     cell = {corner: found["cell"][index * SAMPLES:(index + 1) * SAMPLES]
             for index, corner in enumerate(MONTE_CARLO_CORNERS)}
     return (operating_rows(predicted, prediction_rows, operating, size["operating"])
@@ -456,6 +542,7 @@ def run(sized=SIZED, runs=RUNS, points_path=SURFACE, workers=WORKERS):
             + network_rows(predicted, found["network"], places)
             + spread_rows(predicted, found["spread"])
             + settle_rows(predicted, runs)
+            + loop_rows(predicted, found["loop"], found["hold"])
             + hand_rows(predicted))
 
 
@@ -463,15 +550,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m daysizer.study.passcell")
     parser.add_argument("--sized", default=str(SIZED))
     parser.add_argument("--runs", default=str(RUNS))
+    parser.add_argument("--samples", type=int, default=SAMPLES,
+                        help="Monte Carlo samples; CI runs the default")
+    parser.add_argument("--name", default=NAME, help="name of the study file in build/study")
     args = parser.parse_args(argv)
+    if args.samples < 2:
+        print(f"{NAME}: --samples must be at least 2", file=sys.stderr)
+        return 1
+    set_samples(args.samples)
     try:
         rows = run(args.sized, args.runs)
-        misses = study.write(NAME, rows)
+        misses = study.write(args.name, rows)
     except (PassError, spice.SpiceError, sizing.SizingError, opcheck.CheckError,
             surface.SurfaceError, study.StudyError) as err:
         print(f"{NAME}: {err}", file=sys.stderr)
         return 1
-    study.print_rows(NAME, rows)
+    study.print_rows(args.name, rows)
     if misses:
         print(f"{NAME}: {len(misses)} simulations disagree with their prediction",
               file=sys.stderr)

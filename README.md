@@ -31,6 +31,14 @@ which holds every predicted gm, current and K against the ngspice operating
 point of the same netlist at tt, ss and ff and writes the ratios to
 `build/sizing/check.md`.
 
+`make test` also runs `make study`, the checking simulations of the DEFUZZ
+architecture study note in `doc/`. The study sizes CZGEN, the dividers, the
+output amplifier and the rule of the pass-conductance form from their own
+targets in `sizing/`, runs each check's benches at tt, ss and ff and at the
+crossings, and fails when a simulation misses its prediction and the miss is
+not listed with its reason in `daysizer/study/misses.toml`. It writes the
+tables of `build/study/study.md`.
+
 `make test` first runs `make surface-check`, which regenerates the surface
 points of the reference model and fails when the committed
 `tests/cases/surface_points.csv` differs (`make surface-points` rewrites
@@ -56,11 +64,11 @@ which adds matplotlib to the environment on its first run.
 
 | path | contents |
 |---|---|
-| `daysizer/` | reference model, gm/ID tables, sizer and its operating-point check, sizing reader, netlist and bench writer, ngspice runner, layout generators |
+| `daysizer/` | reference model, gm/ID tables, sizer (one module a cell) and its operating-point check, architecture study checks, sizing reader, netlist and bench writer, ngspice runner, layout generators |
 | `tables/` | Jinja2 template of the gm/ID sweep deck |
 | `sizing/` | sizing targets of the cells |
 | `templates/` | Jinja2 SPICE templates of the cells |
 | `benches/` | Jinja2 templates of the ngspice benches |
 | `signoff/` | `defuzz.toml`, the locked limits copy and the pending list |
-| `doc/` | cell notes, reference model note, design review table |
+| `doc/` | cell notes, sizer note, architecture study, reference model note, design review table |
 | `tests/` | pytest; `tests/cases` holds the inputs written for the tests, `tests/faults` the deliberate-bug patches |
