@@ -76,7 +76,7 @@ SIZED := $(foreach cell,pair min mult,build/sizing/$(cell).json build/sizing/$(c
          build/sizing/report.md
 
 # cells of the architecture study, sized after MULT from their own targets
-STUDY_CELLS := czgen dividers passcell amp_planned amp_pass
+STUDY_CELLS := czgen dividers passcell amp_planned amp_pass amp_invert
 STUDY_SIZED := $(foreach cell,$(STUDY_CELLS),build/sizing/$(cell).json build/sizing/$(cell).study.json)
 SIZER_CODE  := $(wildcard daysizer/sizer/*.py) daysizer/gmid.py
 
@@ -92,7 +92,8 @@ build/sizing/dividers.json build/sizing/dividers.study.json &: sizing/dividers.t
 	$(PYTHON) -m daysizer.sizer.dividers sizing/dividers.toml build/sizing
 
 build/sizing/amp_planned.json build/sizing/amp_planned.study.json \
-build/sizing/amp_pass.json build/sizing/amp_pass.study.json &: sizing/amplifier.toml $(SIZED) $(SIZER_CODE) | $(VENV_STAMP)
+build/sizing/amp_pass.json build/sizing/amp_pass.study.json \
+build/sizing/amp_invert.json build/sizing/amp_invert.study.json &: sizing/amplifier.toml $(SIZED) $(SIZER_CODE) | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.sizer.amplifier sizing/amplifier.toml build/sizing
 
 build/sizing/passcell.json build/sizing/passcell.study.json &: sizing/passcell.toml $(SURFACE) $(SIZER_CODE) $(TABLES) | $(VENV_STAMP)
