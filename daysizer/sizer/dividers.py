@@ -425,7 +425,7 @@ def size_pass(targets, shared):
             "string": string, "sigma_ratio": sigma_ratio, "squares_divider": squares,
             "area_divider": area,
             "squares": (DIVIDERS + 1) * squares + (string["top"] + string["bottom"]) / width,
-            "area": (DIVIDERS + 1) * area + string_area, "inverting_area": DIVIDERS * area,
+            "area": (DIVIDERS + 1) * area + string_area,
             "points": {point: at(point, True) for point in POINTS},
             "simulated": {point: at(point, False) for point in POINTS}}
 

@@ -281,9 +281,6 @@ def divider_rows(folder, paths):
                               None, "hand", {"ratio": 1.5}, {"max": limit}))
         rows.append(study.row(form, "area", "all", f"{name}, squares", "1", entry["squares"], None,
                               "hand", {"ratio": 1.5}))
-    rows.append(study.row("pass", "area", "all",
-                          "resistors of the nine inverting stages (amplifiers not counted)", "um2",
-                          passing["inverting_area"], None, "hand", {"ratio": 1.5}))
     return rows, figures
 
 
