@@ -48,15 +48,19 @@ medium means a row was at risk or a check could not catch what it must.
      - high
      - Compensated or low-resistance feedback divider, 55 degrees with the
        real tap load.
-     - Not built yet (amplifier and dividers).
+     - Built for the study: ``amp_loop`` breaks the loop at the inverting
+       input with the compensated divider in place, at tt, ss and ff in CI
+       (58 deg to 64 deg in the planned form, 52 deg to 58 deg in the pass
+       form, on the schematic). The extracted netlist is not drawn yet.
    * - 4
      - The cell offsets were added at ``out`` without the 1/ALPHA gain, and
        one set of 40 samples reads up to 1.18 times the true sigma.
      - high
      - Every offset term budgeted at ``out`` with a true 3 sigma of at most
        12.7 mV.
-     - Not built yet (offset bench). A 40-sample run of one MULT is
-       recorded in the MULT note, section 8.
+     - Not built yet (offset bench). The study's ``mult_mc`` runs 40
+       samples of one MULT in CI (and 200 once outside it), and refers
+       each offset term at ``out`` with 1/ALPHA.
    * - 5
      - The node budget assumed two active cells, but the return edge of the
        settle bench leaves one.
@@ -64,7 +68,10 @@ medium means a row was at risk or a check could not catch what it must.
      - Node budgeted with one cell at full scale at ss 85 C, C_sum counted
        from the sized devices, faster amplifier.
      - Not built yet (settle bench). ``mult_step`` prints the cell's own
-       settling after an activation step.
+       settling after an activation step, and the study's
+       ``defuzz_planned`` holds the AC pole of ``sum`` with c1 alone against
+       C_sum/g from the sized devices. It misses by ten times (a listed
+       miss), because the cells' drain loops set the node's speed.
    * - 6
      - Cell current is K (Vy - Vt) Vx, not a bias current, so the block
        draws 228 uA at tt and 303 uA at ff.
@@ -147,22 +154,27 @@ medium means a row was at risk or a check could not catch what it must.
      - high
      - Architecture study of the plan's form and an alternative before the
        block is built.
-     - Built: ``mult_idle`` (missed) and the MULT benches at ss and ff. The
-       architecture study is not made yet.
+     - Built: ``mult_idle`` (missed), the MULT benches at ss and ff, and
+       the architecture study (``make study``), which chose the
+       pass-conductance form and whose review stands in section 5.
    * - 17
      - A cascode threshold shift in an idle cell moves its branch current as
        in an active cell, so nine cells inject error against one rule.
      - high
      - Offset budgeted with idle cells included, scaling with the inverse of
        the activation sum.
-     - Not built yet (offset bench). The 40-sample run of section 8 of the
-       MULT note shows the size of the effect in one cell.
+     - Not built yet (offset bench). The study's ``mult_mc`` gives the
+       injection of one idle MULT over 40 samples in CI, 544 nA of sigma
+       at ss at the highest tap.
    * - 18
      - A capacitor-compensated feedback divider leaves a 230 ns tail, and a
        fast resistive one draws 34 uA to 40 uA at ff.
      - high
      - One option paid for in the budgets before sizing.
-     - Not built yet (amplifier and dividers).
+     - Built for the study: the compensated divider (200 kOhm, MIM
+       capacitors at 15 times the tap capacitance) with VB decoupled, in
+       ``amp_step`` over 1 us at tt, ss and ff. The settle bench is not
+       built yet.
    * - 19
      - The 70 nA balance limit gives 6.8 mV at ``out`` at (0.5, 0.5) on ss.
      - medium
@@ -174,7 +186,30 @@ medium means a row was at risk or a check could not catch what it must.
        sign, 15 mV at ``out`` for 1 mV.
      - medium
      - Zero accuracy at the c pins stated, or an exact zero.
-     - Not built yet (surface cases at cz +- 1 mV).
+     - Not built yet (surface cases at cz +- 1 mV). The pass form takes its
+       activations as currents, so its zero is exact (``pass_cell`` reads
+       0.0003% of full-scale conductance at zero activation).
+   * - 21
+     - The built MULT injects 0.64 uA to 0.84 uA of sigma with Vy+ near
+       Vy-, 25 to 40 times what the offset allows, from separate drain
+       nodes of the subtracted pair and the mirror on the common-mode
+       current, in idle cells too.
+     - high
+     - Every form's per-cell injection reported over 40 samples before
+       other budgets, and a form in which it vanishes by construction.
+     - Built: ``mult_mc`` (183 nA to 774 nA at ss, resized cell) and
+       ``pass_cell`` (0.36 pA) in CI.
+   * - 22
+     - A pass form reads zero on the offset bench by construction, but 8.4 mV
+       of sigma at equal activations with the consequents of the chip test,
+       and its full-scale gate and weak-inversion error bind at ss 1.62 V.
+     - high
+     - Every form reports the spread of F beside the offset, and the pass
+       form is sized for its gate range and its weak-inversion error at
+       once.
+     - Built: ``pass_network`` (3.9 mV of spread over 40 samples at tt,
+       surface error of the rules 1.9 mV to 5.3 mV), ``mult_mc`` for the
+       planned form, and ``pass_cell`` for the gate at ss 1.62 V.
 
 2 Changes made in MULT
 ======================
@@ -298,3 +333,126 @@ sized but not yet drawn.
      - ``make sizing-check`` holds the predicted slope at tt, ss and ff.
        The membership-shape bench is not built yet.
 
+
+5 Review of the chosen form
+===========================
+
+The architecture study (DEFUZZ architecture study note, section 5) chose
+the pass-conductance form over the planned one, whose cells inject 10 to 40
+times the error current that the offset allows, and would need about
+150,000 um2 of gate a cell to stop. The chosen form was reviewed against
+every binding row before the block is drawn, from its sizes and the study's
+simulations. The findings are given below. Each names the check that covers
+it, which ``make study`` runs in CI unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covering test or run, and where it stands
+   * - A1
+     - The servo of a rule is unstable at small activations. Its
+       activation node has a conductance of I_a/Vr against a fixed 65 fF
+       to 75 fF, so the loop has -61 deg to -94 deg of phase margin at a
+       ninth of full scale, and the gate swings by 1.1 V to 1.9 V after a
+       10% step of the activation at tt, ss and ff. A rule that turns on
+       from zero also winds the servo up to the rail, and takes 850 ns at
+       tt and 958 ns at ss to settle against 80 ns. Every operating point
+       of the form at a small activation (surface points, spread, weight at
+       a ninth) is one that the rule does not hold.
+     - high
+     - A servo whose loop does not depend on the activation. A common-gate
+       device with a standing current holding the replica drain, with the
+       replica error mirrored onto the gate and the precise pair trimming
+       at DC, was stable at every activation and corner in a trial, with a
+       fall edge of 40 ns at tt, but its rise did not settle within 1.2 us.
+       About 10 uA to 20 uA a rule would be needed for 80 ns with the
+       present loads. Four other changes were tried and did not help
+       (study, section 4.4).
+     - ``pass_loop`` and ``pass_hold`` at tt, ss and ff, ``pass_settle``
+       at tt, ss and both crossings. Not fixed.
+   * - A2
+     - The offset at ``out`` is set by what follows the rules. The
+       difference amplifier gives 13.0 mV of sigma at ``out`` (40 samples,
+       tt) against its 2.2 mV share, because its offset reaches ``out``
+       times 5 and its input pairs sit on nodes driven by 20 uS. The nine
+       inverting stages give 5.4 mV and the dividers at ALPHA = 0.1 give
+       3.7 mV (40 samples, ff) against 1.5 mV. 3 sigma is 44 mV against
+       15 mV. With ``out`` at 1.4 V the gain mismatch of the two pairs adds
+       26 mV of sigma, which the offset bench cannot see.
+     - high
+     - Trim codes in the configuration register with a calibration step in
+       the offset bench, or a wider internal swing, which lowers every term
+       at the cost of the weak-inversion error of finding A6. Input pairs
+       large enough for 2 mV (about 860 um2 a device) load each node with
+       3.7 pF.
+     - ``amp_offset`` and ``dividers_mc``; the offset bench once the block
+       is drawn.
+   * - A3
+     - At a feedback factor of 0.2 the difference amplifier draws 62.5 uA at
+       ff against its 60 uA share, has 51.5 deg of phase margin at ff, a
+       closed-loop time constant of 8.1 ns at ss against 6 ns, 1% settling
+       of 118 ns at ss and 156 ns at ff, and 65.5 dB of gain at ss with
+       ``out`` at 1.4 V against 70 dB.
+     - high
+     - More current in the output stage (the block's supply has room:
+       126 uA of 200 uA), and a first stage that does not carry the full
+       difference at the edge of the range.
+     - ``amp_loop``, ``amp_step`` and ``amp_op`` at tt, ss and ff, and the
+       crossings outside CI (``--crossings``).
+   * - A4
+     - The ten dividers need 9,828 um2 of xhigh poly, and the block adds up
+       to 19,962 um2 of 20,000 um2 with the architecture's 2,500 um2 of ring
+       and routing, so there is no margin.
+     - medium
+     - A divider scheme whose matching does not scale with 1/ALPHA, or a
+       larger offset share for the dividers paid from the rules, which
+       inject nothing.
+     - Area counted by the sizers from device areas and squares. The layout
+       is not drawn yet.
+   * - A5
+     - Each inverting stage has 47.7 deg of phase margin at ff with the
+       load of one rule, and 3.2 mV of offset sigma on y- (40 samples, tt),
+       6.0 mV with the consequent at 1.4 V. Its offset reaches s- directly.
+     - medium
+     - Compensation for the rule load, and the stage's offset in the trim
+       of finding A2.
+     - ``amp_loop``, ``amp_step`` and ``amp_offset`` for the stage.
+   * - A6
+     - The replica averages its conductance over its 50 mV, so a rule at a
+       ninth of full scale weighs 4% to 7% less than its share, and three
+       rules at 0.0256 sit in weak inversion at (-0.3, -0.3). The rules'
+       surface error is 1.9 mV to 5.3 mV at the CI corners.
+     - medium
+     - None needed at this error, once finding A1 is fixed. A smaller Vr
+       halves the weight error and doubles the spread of finding A7.
+     - ``pass_network`` (table model on the 121 points, transistors at four)
+       and ``pass_cell``.
+   * - A7
+     - The offset bench reads zero in this form by construction, but equal
+       activations with the consequents of the chip test read 3.9 mV of
+       sigma of F (40 samples, tt) from the rules' conductance error. A
+       200-sample run outside CI reads 11.1% of conductance sigma at a ninth
+       at ss against 4.3% predicted, which finding A1 explains.
+     - medium
+     - The datasheet states the spread beside the offset.
+     - ``pass_network`` and ``pass_cell``, 40 samples.
+   * - A8
+     - ngspice applies no temperature coefficient to
+       sky130_fd_pr__res_xhigh_po, so every simulated resistor figure is at
+       the corner's sheet resistance alone.
+     - medium
+     - Figures that depend on temperature are also given by hand with the
+       model's coefficient.
+     - ``dividers_dc`` beside the hand rows.
+   * - A9
+     - The servo's tail keeps 0.125 V of VSD at ss 1.62 V -40 C against a
+       VDSAT of about 0.07 V, and the resistive VBp lets Vcm move from
+       0.286 V to 0.313 V with VDD.
+     - medium
+     - A buffered Vcm and a tail with a lower VDSAT.
+     - ``pass_cell`` at ss and ss_cold, ``dividers_dc``.
