@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from daysizer import netlist, spice
+from daysizer import netlist, spice, study
 from daysizer.sizer import amplifier as sizer
 from daysizer.sizer.common import SizerError
 from daysizer.study import amplifier as check
@@ -217,9 +217,9 @@ def test_no_headroom_fails():
 
 
 def test_sigma_needs_two_finite_samples():
-    with pytest.raises(check.CheckError):
+    with pytest.raises(study.StudyError):
         check.sigma([1.0])
-    with pytest.raises(check.CheckError):
+    with pytest.raises(study.StudyError):
         check.sigma([1.0, math.nan])
 
 
@@ -269,8 +269,8 @@ def test_operating_point_factor_of_two(simulated, failed):
 
 
 def test_missing_and_garbled_study_inputs_fail(tmp_path):
-    with pytest.raises(check.CheckError, match="not found"):
+    with pytest.raises(study.StudyError, match="not found"):
         check.run(tmp_path, tmp_path / "work")
     (tmp_path / "amp_planned.study.json").write_text('{"points": ')
-    with pytest.raises(check.CheckError, match="not readable"):
+    with pytest.raises(study.StudyError, match="not readable"):
         check.run(tmp_path, tmp_path / "work")

@@ -131,7 +131,7 @@ def test_worst_ratio_of_a_zero_is_worst():
 
 @pytest.mark.parametrize("values", [[1.0], [], [1.0, math.nan]])
 def test_sigma_of_too_few_or_broken_samples_fails(values):
-    with pytest.raises(check.CheckError, match="sigma"):
+    with pytest.raises(study.StudyError, match="sigma"):
         check.sigma(values)
 
 
@@ -140,9 +140,9 @@ def test_sigma_of_two_samples():
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
-    with pytest.raises(check.CheckError, match="not found"):
+    with pytest.raises(study.StudyError, match="not found"):
         check.read_json(tmp_path / "absent.json")
-    with pytest.raises(check.CheckError, match="not readable"):
+    with pytest.raises(study.StudyError, match="not readable"):
         check.read_json(CASES / "dividers_study_truncated.json")
 
 

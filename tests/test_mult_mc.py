@@ -37,7 +37,7 @@ def test_sigma_is_the_sample_deviation():
 
 @pytest.mark.parametrize("values", [[1.0], [], [1.0, float("nan")], ["1.0", "abc"]])
 def test_sigma_refuses_what_it_cannot_read(values):
-    with pytest.raises(mult_mc.MonteCarloError):
+    with pytest.raises(study.StudyError):
         mult_mc.sigma(values)
 
 

@@ -237,7 +237,7 @@ def test_missing_servo_figures_fail():
 
 @pytest.mark.parametrize("values", [[1.0], [1.0, math.nan, 2.0]])
 def test_sigma_refuses_too_few_or_broken_samples(values):
-    with pytest.raises(passcell.PassError):
+    with pytest.raises(study.StudyError):
         passcell.sigma(values)
 
 
@@ -311,7 +311,7 @@ def test_idle_conductance_needs_both_sides():
 
 def test_missing_sizer_study_fails(tmp_path):
     (tmp_path / "passcell.json").write_text(SIZING.read_text())
-    with pytest.raises(passcell.PassError, match="not found"):
+    with pytest.raises(study.StudyError, match="not found"):
         passcell.read_sized(tmp_path)
 
 

@@ -177,3 +177,29 @@ def test_unreadable_list_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(study.StudyError, match=message):
         study.write("supply", [make()], tmp_path, path)
+
+
+# ----------------------------------------------------------------------------
+# Inputs and samples
+# ----------------------------------------------------------------------------
+
+def test_sigma_is_the_sample_deviation():
+    assert study.sigma([1.0, 3.0]) == pytest.approx(2 ** 0.5)
+    assert study.sigma(iter([2.0, 4.0, 6.0])) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, float("nan")], ["1.0", "abc"], [None, 1.0]])
+def test_sigma_refuses_what_it_cannot_use(values):
+    with pytest.raises(study.StudyError, match="sigma"):
+        study.sigma(values)
+
+
+def test_json_input_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="sizer study not found"):
+        study.read_json(tmp_path / "absent.json", "sizer study")
+    path = tmp_path / "cut.json"
+    path.write_text('{"rows": [')
+    with pytest.raises(study.StudyError, match="not readable"):
+        study.read_json(path)
+    path.write_text('{"rows": []}')
+    assert study.read_json(path) == {"rows": []}

@@ -2,14 +2,12 @@
 # __init__.py    gm/ID sizing of the cells of DEFUZZ
 # ============================================================================
 
-import argparse
-import sys
-import tomllib
 from pathlib import Path
 
-from daysizer import gmid, sizing
+from daysizer import gmid
 from daysizer.sizer.common import (CI_CORNERS, MID, POINTS, SizerError, Tables, _group, _value,
                                     greatest, least, tap, write_predictions, write_sizing)
+from daysizer.sizer.common import command, read_toml, section_table
 from daysizer.sizer.min_cell import size_min
 from daysizer.sizer.mult import size_mult
 from daysizer.sizer.pair import size_pair
@@ -35,25 +33,14 @@ GROUPS = {
 
 def read_targets(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizerError(f"{path}: targets file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise SizerError(f"{path}: not a readable TOML file ({err})") from None
+    data = read_toml(path)
 
     unknown = set(data) - set(SECTIONS)
     if unknown:
         raise SizerError(f"{path}: unknown sections {sorted(unknown)}")
     targets = {}
     for section, keys in SECTIONS.items():
-        where = f"{path.name}: [{section}]"
-        table = data.get(section)
-        if not isinstance(table, dict):
-            raise SizerError(f"{where} is missing")
-        extra = set(table) - keys
-        if extra:
-            raise SizerError(f"{where} has unknown keys {sorted(extra)}")
+        table, where = section_table(data, section, keys, path)
         entry = {}
         for key in sorted(keys - {"devices"}):
             if key == "corner":
@@ -99,15 +86,4 @@ def run(targets_path, out_dir, tables_root=gmid.TABLES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m daysizer.sizer")
-    parser.add_argument("targets")
-    parser.add_argument("out_dir")
-    parser.add_argument("--tables", default=str(gmid.TABLES))
-    args = parser.parse_args(argv)
-    try:
-        run(args.targets, args.out_dir, args.tables)
-    except (SizerError, gmid.GmidError, sizing.SizingError) as err:
-        print(f"sizer: {err}", file=sys.stderr)
-        return 1
-    return 0
-
+    return command("daysizer.sizer", "sizer", run, argv)

@@ -2,7 +2,6 @@
 # amplifier.py    two-stage Miller output amplifier of both forms
 # ============================================================================
 
-import argparse
 import json
 import math
 import sys
@@ -12,10 +11,11 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from daysizer import cells, gmid, sizing
+from daysizer import cells, gmid
 from daysizer.sizer.common import (MID, POINTS, Predictions, SizerError, Tables, _group, _value,
                                    check_finger, device_entry, finger, gate_voltage, settle,
                                    size_group, write_predictions, write_sizing)
+from daysizer.sizer.common import command, kit_matching, read_toml, section_table
 
 CONFIGURATIONS = ("amp_planned", "amp_pass", "amp_invert")
 # the differential difference amplifiers: the pass form's output amplifier
@@ -79,9 +79,6 @@ MIM_AREA = {"tt": 2.0e-15, "ss": 2.23e-15, "ff": 1.78e-15}
 MIM_DW = {"tt": 0.15, "ss": 0.245, "ff": 0.055}
 MIM_MIN = 2.0
 
-# matching constants of the kit, V um, for the threshold of each device
-MATCHING = {"nfet": 3.356e-3, "pfet": 5.856e-3}
-
 # gate-drain overlap of the kit's models, F/um; the tables leave it out
 OVERLAP = {"nfet": 0.245e-15, "pfet": 0.0525e-15}
 
@@ -125,34 +122,17 @@ def mim_cap(side, point):
 
 def read_targets(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizerError(f"{path}: targets file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise SizerError(f"{path}: not a readable TOML file ({err})") from None
+    data = read_toml(path)
     unknown = set(data) - {"common", *SECTIONS}
     if unknown:
         raise SizerError(f"{path}: unknown sections {sorted(unknown)}")
 
-    common = data.get("common")
-    if not isinstance(common, dict):
-        raise SizerError(f"{path.name}: [common] is missing")
-    extra = set(common) - COMMON_KEYS
-    if extra:
-        raise SizerError(f"{path.name}: [common] has unknown keys {sorted(extra)}")
-    targets = {"common": {key: _value(common, key, f"{path.name}: [common]",
-                                      str if key == "window" else float)
+    common, where = section_table(data, "common", COMMON_KEYS, path)
+    targets = {"common": {key: _value(common, key, where, str if key == "window" else float)
                           for key in sorted(COMMON_KEYS)}}
 
     for section, keys in SECTIONS.items():
-        where = f"{path.name}: [{section}]"
-        table = data.get(section)
-        if not isinstance(table, dict):
-            raise SizerError(f"{where} is missing")
-        extra = set(table) - keys
-        if extra:
-            raise SizerError(f"{where} has unknown keys {sorted(extra)}")
+        table, where = section_table(data, section, keys, path)
         entry = {}
         for key in sorted(keys - {"devices"}):
             entry[key] = _value(table, key, where, str if key == "corner" else float)
@@ -598,7 +578,7 @@ def step_figures(closed, node_tau, step, divider):
 def pelgrom(device):
     """Threshold sigma of one device from the kit's matching term."""
     area = device["w"] * device["l"]
-    sigma = MATCHING[device["type"]] / math.sqrt(area)
+    sigma = kit_matching()[device["type"]] / math.sqrt(area)
     if device["type"] == "nfet":
         length, width = device["l"], device["w"]
         sigma *= (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * \
@@ -937,24 +917,17 @@ def run(targets_path, out_dir, tables_root=gmid.TABLES):
     return results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m daysizer.sizer.amplifier")
-    parser.add_argument("targets")
-    parser.add_argument("out_dir")
-    parser.add_argument("--tables", default=str(gmid.TABLES))
-    args = parser.parse_args(argv)
-    try:
-        results = run(args.targets, args.out_dir, args.tables)
-    except (SizerError, gmid.GmidError, sizing.SizingError) as err:
-        print(f"amplifier: {err}", file=sys.stderr)
-        return 1
+def print_summary(results):
     for cell, (sized, study) in results.items():
         ss = study["points"]["ss"]
         print(f"{cell}: gain {ss['gain_db']['1.4']:.1f} dB at 1.4 V, ugf {ss['ugf_mhz']:.1f} MHz, "
               f"margin {ss['margin_deg']:.1f} deg, tau {ss['tau_ns']:.2f} ns, "
               f"supply {study['points']['ff']['supply_ua']:.1f} uA at ff, "
               f"offset {ss['offset_out_mv']:.2f} mV at out, area {study['area_um2']:.0f} um2")
-    return 0
+
+
+def main(argv=None):
+    return command("daysizer.sizer.amplifier", "amplifier", run, argv, report=print_summary)
 
 
 if __name__ == "__main__":

@@ -2,11 +2,16 @@
 # common.py    tables, device points and predictions of the sizer
 # ============================================================================
 
+import argparse
+import functools
 import json
 import math
+import re
+import sys
+import tomllib
 from pathlib import Path
 
-from daysizer import gmid, sizing
+from daysizer import gmid, sizing, spice
 
 POINTS = {
     "tt":      ("tt", 1.80, 27),
@@ -205,3 +210,74 @@ def write_sizing(path, cell, devices, operating, source):
 
 def write_predictions(path, predictions):
     path.write_text(json.dumps({"cell": predictions.cell, "rows": predictions.rows}, indent=1) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Targets files and command lines
+# ----------------------------------------------------------------------------
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizerError(f"{path}: targets file not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise SizerError(f"{path}: not a readable TOML file ({err})") from None
+
+
+def section_table(data, name, keys, path):
+    """Table [name] of a targets file and its name for messages."""
+    where = f"{Path(path).name}: [{name}]"
+    table = data.get(name)
+    if not isinstance(table, dict):
+        raise SizerError(f"{where} is missing")
+    extra = set(table) - set(keys)
+    if extra:
+        raise SizerError(f"{where} has unknown keys {sorted(extra)}")
+    return table, where
+
+
+def command(module, label, run, argv=None, errors=(), report=None):
+    """Targets file, output folder and tables of one sizer; returns the exit code."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
+    parser.add_argument("targets")
+    parser.add_argument("out_dir")
+    parser.add_argument("--tables", default=str(gmid.TABLES))
+    args = parser.parse_args(argv)
+    try:
+        results = run(args.targets, args.out_dir, args.tables)
+    except (SizerError, gmid.GmidError, sizing.SizingError, *errors) as err:
+        print(f"{label}: {err}", file=sys.stderr)
+        return 1
+    if report is not None:
+        report(results)
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Kit mismatch
+# ----------------------------------------------------------------------------
+
+MODELS   = spice.COMBINED / "continuous" / "models_global.spice"
+MATCHING = re.compile(r"^\s*\+?\s*sw_mm_vth0_sky130_fd_pr__(nfet|pfet)_01v8\s*=\s*(\S+)\s*(;.*)?$")
+
+
+@functools.lru_cache(maxsize=None)
+def kit_matching(path=MODELS):
+    """Threshold matching constants of nfet_01v8 and pfet_01v8 from the kit."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizerError(f"{path}: kit model file not found")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = MATCHING.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SizerError(f"{path}: unreadable matching constant {line.strip()!r}") from None
+    missing = [kind for kind in ("nfet", "pfet") if kind not in found]
+    if missing:
+        raise SizerError(f"{path}: no sw_mm_vth0 for {missing}")
+    return found

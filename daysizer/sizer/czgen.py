@@ -2,23 +2,20 @@
 # czgen.py    CZGEN, bias and activation zero of DEFUZZ
 # ============================================================================
 
-import argparse
 import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
-from daysizer import gmid, sizing
+from daysizer import gmid
 from daysizer.sizer.common import (CI_CORNERS, MID, POINTS, Predictions, SizerError, Tables,
                                     _group, _value, bias, device_entry, finger, settle,
                                     size_group, write_predictions, write_sizing)
+from daysizer.sizer.common import command, kit_matching, read_toml
 from daysizer.sizer.dividers import (end_capacitance, length_for, load_mult, resistance,
                                      unit_area, unit_mismatch)
 from daysizer.sizer.mult import mult_point
 
-# kit mismatch of the threshold, V um
-VTH_MISMATCH = {"nfet": 3.356e-3, "pfet": 5.856e-3}
 
 # layout estimate of one finger: diffusion ends and gate extensions
 FINGER_EXTRA_W = 0.6
@@ -34,12 +31,7 @@ KEYS = {"corner", "ibias", "amplifier_bias", "cells", "resistor_width", "sink_ta
 
 def read_targets(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizerError(f"{path}: targets file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise SizerError(f"{path}: not a readable TOML file ({err})") from None
+    data = read_toml(path)
     table = data.get("czgen")
     if set(data) != {"czgen"} or not isinstance(table, dict):
         raise SizerError(f"{path}: expected exactly one section [czgen]")
@@ -117,7 +109,7 @@ def czgen_point(tables, point, devices, operating, tc=True):
 
 def mirror_spread(entry, first, second):
     """Relative sigma of the current ratio of two mirror devices from their thresholds."""
-    mismatch = VTH_MISMATCH[entry["type"]]
+    mismatch = kit_matching()[entry["type"]]
     return entry["gm_id"] * mismatch * math.sqrt(1 / (first["w"] * first["l"])
                                                  + 1 / (second["w"] * second["l"]))
 
@@ -282,17 +274,7 @@ def run(targets_path, out_dir, tables_root=gmid.TABLES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m daysizer.sizer.czgen")
-    parser.add_argument("targets")
-    parser.add_argument("out_dir")
-    parser.add_argument("--tables", default=str(gmid.TABLES))
-    args = parser.parse_args(argv)
-    try:
-        run(args.targets, args.out_dir, args.tables)
-    except (SizerError, gmid.GmidError, sizing.SizingError) as err:
-        print(f"czgen: {err}", file=sys.stderr)
-        return 1
-    return 0
+    return command("daysizer.sizer.czgen", "czgen", run, argv)
 
 
 if __name__ == "__main__":

@@ -2,11 +2,9 @@
 # dividers.py    input dividers of DEFUZZ, planned and pass forms
 # ============================================================================
 
-import argparse
 import json
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +12,7 @@ from scipy.optimize import brentq
 
 from daysizer import gmid, sizing
 from daysizer.sizer.common import MID, POINTS, SizerError, Tables, _value, finger, write_sizing
+from daysizer.sizer.common import command, read_toml
 from daysizer.sizer.mult import mult_point, mult_study
 
 # ----------------------------------------------------------------------------
@@ -133,12 +132,7 @@ COUNTS = {"units_signal", "units_common", "units_input", "units_supply", "units_
 
 def read_targets(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizerError(f"{path}: targets file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise SizerError(f"{path}: not a readable TOML file ({err})") from None
+    data = read_toml(path)
     if set(data) != set(SECTIONS):
         raise SizerError(f"{path}: sections {sorted(data)} differ from {sorted(SECTIONS)}")
     targets = {}
@@ -480,17 +474,7 @@ def run(targets_path, out_dir, tables_root=gmid.TABLES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m daysizer.sizer.dividers")
-    parser.add_argument("targets")
-    parser.add_argument("out_dir")
-    parser.add_argument("--tables", default=str(gmid.TABLES))
-    args = parser.parse_args(argv)
-    try:
-        run(args.targets, args.out_dir, args.tables)
-    except (SizerError, gmid.GmidError, sizing.SizingError) as err:
-        print(f"dividers: {err}", file=sys.stderr)
-        return 1
-    return 0
+    return command("daysizer.sizer.dividers", "dividers", run, argv)
 
 
 if __name__ == "__main__":

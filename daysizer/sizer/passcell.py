@@ -2,21 +2,19 @@
 # passcell.py    pass-conductance rule of DEFUZZ, sized from the tables
 # ============================================================================
 
-import argparse
 import json
 import math
-import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from daysizer import gmid, model, sizing, spice, surface
+from daysizer import gmid, model, surface
 from daysizer.sizer.common import (CI_CORNERS, POINTS, Predictions, SizerError, Tables, _group,
                                     _value, bias, check_finger, greatest, settle,
                                     write_predictions, write_sizing)
+from daysizer.sizer.common import MODELS, command, kit_matching, read_toml, section_table
 
 ROOT    = Path(__file__).resolve().parent.parent.parent
 SURFACE = ROOT / "tests" / "cases" / "surface_points.csv"
@@ -44,8 +42,6 @@ IDLE = 1e-4
 
 # threshold matching constants of the kit in V um. The kit carries no
 # mobility or oxide term for these devices, whose deltox lines are commented out.
-MODELS   = spice.COMBINED / "continuous" / "models_global.spice"
-MATCHING = re.compile(r"^\s*\+?\s*sw_mm_vth0_sky130_fd_pr__(nfet|pfet)_01v8\s*=\s*(\S+)\s*(;.*)?$")
 
 # MIM capacitor of the kit in F/um2, on the drawn side grown by its edge in um
 MIM_DENSITY = 2.0e-15
@@ -69,25 +65,14 @@ FALL_LEVEL = 0.005
 
 def read_targets(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizerError(f"{path}: targets file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise SizerError(f"{path}: not a readable TOML file ({err})") from None
+    data = read_toml(path)
 
     unknown = set(data) - set(SECTIONS) - {"devices"}
     if unknown:
         raise SizerError(f"{path.name}: unknown sections {sorted(unknown)}")
     targets = {}
     for section, keys in SECTIONS.items():
-        where = f"{path.name}: [{section}]"
-        table = data.get(section)
-        if not isinstance(table, dict):
-            raise SizerError(f"{where} is missing")
-        extra = set(table) - keys
-        if extra:
-            raise SizerError(f"{where} has unknown keys {sorted(extra)}")
+        table, where = section_table(data, section, keys, path)
         entry = {}
         for key in sorted(keys):
             if key == "corner":
@@ -333,25 +318,6 @@ def replica_point(table, device, gate, low, high):
 # ----------------------------------------------------------------------------
 # Mismatch by hand
 # ----------------------------------------------------------------------------
-
-def kit_matching(path=MODELS):
-    """Threshold matching constants of nfet_01v8 and pfet_01v8 from the kit."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizerError(f"{path}: kit model file not found")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = MATCHING.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SizerError(f"{path}: unreadable matching constant {line.strip()!r}") from None
-    missing = [kind for kind in ("nfet", "pfet") if kind not in found]
-    if missing:
-        raise SizerError(f"{path}: no sw_mm_vth0 for {missing}")
-    return found
-
 
 def threshold_sigma(device, matching):
     """Sigma of one device's threshold from the kit's matching constant."""
@@ -643,17 +609,7 @@ def run(targets_path, out_dir, tables_root=gmid.TABLES, points_path=SURFACE, mod
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m daysizer.sizer.passcell")
-    parser.add_argument("targets")
-    parser.add_argument("out_dir")
-    parser.add_argument("--tables", default=str(gmid.TABLES))
-    args = parser.parse_args(argv)
-    try:
-        run(args.targets, args.out_dir, args.tables)
-    except (SizerError, gmid.GmidError, sizing.SizingError, surface.SurfaceError) as err:
-        print(f"sizer: {err}", file=sys.stderr)
-        return 1
-    return 0
+    return command("daysizer.sizer.passcell", "passcell", run, argv, errors=(surface.SurfaceError,))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import json
 import math
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -95,6 +96,33 @@ def meets(entry, figure="simulated"):
     if "max" in limit:
         return value <= limit["max"]
     return value >= limit["min"]
+
+
+# ----------------------------------------------------------------------------
+# Inputs and samples of the checks
+# ----------------------------------------------------------------------------
+
+def read_json(path, what="file"):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: {what} not found; run make sizing")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise StudyError(f"{path}: {what} not readable ({err})") from None
+
+
+def sigma(values):
+    """Sample standard deviation of at least two finite figures."""
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise StudyError(f"a sigma needs sample figures, found {values!r}") from None
+    if len(values) < 2:
+        raise StudyError(f"a sigma needs at least two samples, found {len(values)}")
+    if not all(math.isfinite(value) for value in values):
+        raise StudyError("a sigma needs finite sample figures")
+    return statistics.stdev(values)
 
 
 # ----------------------------------------------------------------------------

@@ -2,16 +2,15 @@
 # dividers.py    study rows of CZGEN and the input dividers
 # ============================================================================
 
-import json
 import math
 import os
-import statistics
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from daysizer import cells, netlist, opcheck, sizing, spice, study
 from daysizer.sizer.common import CI_CORNERS, POINTS
+from daysizer.study import read_json, sigma
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SIZED = ROOT / "build" / "sizing"
@@ -35,25 +34,12 @@ TRIODE_MARGIN = 50.0
 PLAN_VX0 = 10.0
 
 
-class CheckError(Exception):
+class CheckError(study.StudyError):
     pass
 
 
-def read_json(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: not found; run the CZGEN and divider sizers first")
-    try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise CheckError(f"{path}: not readable ({err})") from None
 
 
-def sigma(values):
-    values = list(values)
-    if len(values) < 2 or not all(math.isfinite(value) for value in values):
-        raise CheckError(f"a sigma needs at least two finite samples, found {values}")
-    return statistics.stdev(values)
 
 
 def worst_ratio(predicted, simulated):

@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -12,15 +11,15 @@ from pathlib import Path
 import numpy as np
 
 from daysizer import cells, gmid, netlist, sizing, spice, study
-from daysizer.sizer.common import SizerError, Tables, finger
+from daysizer.sizer.common import MODELS, SizerError, Tables, finger, kit_matching
 from daysizer.sizer.mult import mult_point
+from daysizer.study import sigma
 
 NAME = "mult_mc"
 FORM = "planned"
 SIZING = study.ROOT / "build" / "sizing" / "mult.json"
 NETLIST = study.ROOT / "build" / "netlist" / "mult.spice"
 BENCH = "mult_mc.sp.j2"
-MODELS = spice.COMBINED / "continuous" / "models_global.spice"
 
 SAMPLES = 40
 WORKERS = 4
@@ -51,10 +50,8 @@ TERMS = {"loop": ("ota_in", "ota_load"), "mirror": ("mirror",), "ml": ("ml",),
          "cascode": ("cascode",)}
 SHARED = ("loop", "mirror", "ml")
 
-MATCHING = re.compile(r"^\s*\+?\s*sw_mm_vth0_sky130_fd_pr__(nfet|pfet)_01v8\s*=\s*(\S+)\s*(;.*)?$")
 
-
-class MonteCarloError(Exception):
+class MonteCarloError(study.StudyError):
     pass
 
 
@@ -113,16 +110,6 @@ def run_samples(corner, seeds, folder, sizing_path=SIZING, cell_netlist=NETLIST,
 # Statistics of the samples
 # ----------------------------------------------------------------------------
 
-def sigma(values):
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise MonteCarloError(f"unreadable sample figures {values!r}") from None
-    if values.ndim != 1 or values.size < 2:
-        raise MonteCarloError(f"a sigma needs at least two samples, found {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise MonteCarloError("a sample figure is not a finite number")
-    return float(np.std(values, ddof=1))
 
 
 def column(samples, name):
@@ -176,22 +163,10 @@ def greatest_tap(figures, state):
 
 def kit_constants(path=MODELS):
     """Threshold matching constants of nfet_01v8 and pfet_01v8 (V um)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MonteCarloError(f"{path}: kit model file not found")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = MATCHING.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MonteCarloError(f"{path}: unreadable matching constant {line.strip()!r}") \
-                    from None
-    missing = [kind for kind in ("nfet", "pfet") if kind not in found]
-    if missing:
-        raise MonteCarloError(f"{path}: no sw_mm_vth0 for {missing}")
-    return found
+    try:
+        return kit_matching(path)
+    except SizerError as err:
+        raise MonteCarloError(str(err)) from None
 
 
 def geometry(device):

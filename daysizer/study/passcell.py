@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import json
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -14,6 +13,7 @@ import numpy as np
 
 from daysizer import cells, netlist, opcheck, sizing, spice, study, surface
 from daysizer.sizer.passcell import CHIP_TEST, LINEARITY_LEVELS, LOOP_LOW
+from daysizer.study import read_json, sigma
 
 NAME    = "passcell"
 FORM    = "pass"
@@ -86,7 +86,7 @@ HOLD_LIMIT_MV       = 1.0
 HOLD_TOLERANCE_MV   = 1.0
 
 
-class PassError(Exception):
+class PassError(study.StudyError):
     pass
 
 
@@ -94,14 +94,6 @@ class PassError(Exception):
 # Inputs
 # ----------------------------------------------------------------------------
 
-def read_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise PassError(f"{path}: {what} not found; run the pass-cell sizer")
-    try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise PassError(f"{path}: not a readable {what} ({err})") from None
 
 
 def read_sized(sized=SIZED):
@@ -231,13 +223,6 @@ def run_all(jobs, workers=WORKERS):
 # Figures from the runs
 # ----------------------------------------------------------------------------
 
-def sigma(values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise PassError(f"a sigma needs at least two samples, found {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise PassError("a sample figure is not a finite number")
-    return float(np.std(values, ddof=1))
 
 
 def largest_magnitude(values):
