@@ -126,8 +126,9 @@ build/gds/%.gds: build/sizing/%.json $(wildcard daysizer/layout/*.py) daysizer/s
 # Architecture study
 # ----------------------------------------------------------------------------
 
-# each check runs its benches at tt, ss and ff and at the crossings, and
-# fails when a simulation misses its prediction and the miss is not listed
+# each check runs its benches at tt, ss and ff, and at the crossings where
+# that is cheap, and fails when a simulation misses its prediction and the
+# miss is not listed
 study: sizing netlist benches
 	$(PYTHON) -m daysizer.study.planned
 	$(PYTHON) -m daysizer.study.mult_mc

@@ -73,8 +73,8 @@ of a resistor are also given by hand with the model's coefficient.
 
 All figures are those of ``make test`` on commit fa92dbe on eight cores,
 which took 325 s (734 s of processor time for all of it, of which the
-study is the larger part). The same figures come out of ``.ci/run`` on a
-clean clone.
+study is the larger part). The same figures came out of ``.ci/run`` on a
+clean clone of commit fa89e4a.
 
 3 Sizes
 =======

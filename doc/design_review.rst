@@ -340,10 +340,10 @@ sized but not yet drawn.
 The architecture study (DEFUZZ architecture study note, section 5) chose
 the pass-conductance form over the planned one, whose cells inject 10 to 40
 times the error current that the offset allows, and would need about
-150,000 um2 of gate a cell to stop. The chosen form was reviewed against
-every binding row before the block is drawn, from its sizes and the study's
-simulations. The findings are given below. Each names the check that covers
-it, which ``make study`` runs in CI unless it says otherwise.
+150,000 um2 of gate a cell to stop it. The findings below hold the pass
+form's sizes and the study's simulations against every binding row, before
+the block is drawn. Each names the check that covers it, which
+``make study`` runs in CI unless it says otherwise.
 
 .. list-table::
    :header-rows: 1

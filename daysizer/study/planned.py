@@ -14,9 +14,9 @@ from scipy.optimize import brentq
 
 from daysizer import cells, gmid, netlist, spice, study
 from daysizer.model import CONSEQUENTS
-from daysizer.sizer import Tables
+from daysizer.sizer import Tables, read_targets
 from daysizer.sizer.common import POINTS, finger, tap
-from daysizer.sizer.mult import ml_conductance
+from daysizer.sizer.mult import ml_conductance, mult_study
 
 ROOT = study.ROOT
 SIZING = ROOT / "build" / "sizing" / "mult.json"
@@ -124,6 +124,9 @@ def node_capacitance(tables, point, devices, operating, level):
     vx0 = operating["vx0"]
 
     gates = 2 * nfet.lookup("cgg_w", ml["l"], finger(ml), node, vx0) * ml["w"]
+
+    # the drain capacitance barely moves with the gate, so a typical 0.8 V
+    # stands in for the loops' gate levels
     drains = 2 * nfet.lookup("cdd_w", ms["l"], finger(ms), 0.8, node - vx0, vx0) * ms["w"]
     drains += pfet.lookup("cdd_w", cascode["l"], finger(cascode), 0.8, max(vdd - 0.3 - node, 0.01),
                           0.3) * cascode["w"]
@@ -293,8 +296,6 @@ def run(samples_root=WORK):
     points = read_points()
     tables = Tables()
 
-    from daysizer.sizer import read_targets
-    from daysizer.sizer.mult import mult_study
     targets = read_targets(ROOT / "sizing" / "targets.toml")
     everything = dict(size["devices"], cascode_leg={
         "type": "pfet", "w": size["operating"]["cascode_leg_w"],
