@@ -243,7 +243,7 @@ is 4.2 mV of sigma for the limit of 15 mV at 3 sigma.
      - ``amp_offset``
    * - pass
      - nine rules
-     - 0 / 0.00001 at tt (3 sigma)
+     - 0 / 0.00004 at tt (3 sigma)
      - 3.2
      - ``pass_network``
    * - pass
