@@ -472,7 +472,8 @@ figures in the DEFUZZ architecture study note.
      - the input dividers and reference strings of both forms
    * - ``daysizer.sizer.amplifier``
      - ``sizing/amplifier.toml``
-     - the output amplifier of both forms with its feedback network
+     - the output amplifiers of both forms with their feedback networks,
+       and the inverting stage of the pass form
    * - ``daysizer.sizer.passcell``
      - ``sizing/passcell.toml``
      - one rule of the pass-conductance form, with its servo
