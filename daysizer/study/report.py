@@ -56,10 +56,11 @@ def render(rows):
              "holds the prediction and, after the slash, the checking simulation (hand where no",
              "simulation checks it). The margin is the worst over the corners, of the simulated",
              "figure where there is one; a negative margin misses the limit.", ""]
+    lines_by_figure = matrix(rows)
     for form in study.FORMS:
         lines += [f"## {form} form", ""]
         for kind in study.ROWS:
-            chosen = {key: line for key, line in matrix(rows).items()
+            chosen = {key: line for key, line in lines_by_figure.items()
                       if key[0] == form and key[1] == kind}
             if not chosen:
                 continue
