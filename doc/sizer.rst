@@ -478,6 +478,17 @@ figures in the DEFUZZ architecture study note.
      - ``sizing/passcell.toml``
      - one rule of the pass-conductance form, with its servo
 
+The amplifier module holds each loop gain as its DC gain and two lists of
+corner frequencies, one factor (1 + s/corner) each, so that the AC sweep of
+the loop is a product of factors. The closed loop is found as the roots of
+its polynomial in s, formed in rad/ns, where the coefficients of the pass
+amplifier's loop lie within a few decades of one. In rad/s they spanned
+1e-57 to 3e4, and scipy 1.18.1 then returned a NaN step with a settling of
+zero. The step runs over 600 ns with time in ns. A system that is
+unstable, improper, not a number, or not settled to 0.1% of its final value
+by the end of the window stops the sizer with its reason, and so does a
+divider tail that leaves the last sample outside the 1% band.
+
 8 Not done
 ==========
 

@@ -115,24 +115,150 @@ def test_pelgrom_by_hand():
 # Step figures of the linear model
 # ----------------------------------------------------------------------------
 
+STILL = {"error": 0.0, "tau": 1e-7, "kick": 0.0, "recovery": 1e-8}
+# far poles that leave a loop's settling alone but take the leading
+# coefficient of its polynomial in s (rad/s) below the 1e-57 of the pass
+# amplifier's
+FAR = [1e14] * 4
+
+
+def first_order(tau):
+    return {"gain": 1.0, "zeros": [], "poles": [1 / tau]}
+
+
+def critical_loop(dominant, loop_dc):
+    """Second pole that makes the closed loop of two poles critically damped.
+
+    The closed loop is s^2 + (p1 + p2) s + p1 p2 (1 + A), and a damping of one
+    needs (p1 + p2)^2 = 4 p1 p2 (1 + A).
+    """
+    middle = 4 * dominant * (1 + loop_dc) - 2 * dominant
+    second = (middle + math.sqrt(middle ** 2 - 4 * dominant ** 2)) / 2
+    return second, (dominant + second) / 2
+
+
 def test_first_order_step_by_hand():
     tau = 5e-9
-    found = sizer.step_figures(([1.0], [tau, 1.0]), 0, 0.5, {"error": 0.0, "tau": 1e-7, "kick": 0.0,
-                                                           "recovery": 1e-8})
+    found = sizer.step_figures(first_order(tau), 0, 0.5, STILL)
     assert found["tau"] == pytest.approx(tau, rel=0.02)
     assert found["settling"] == pytest.approx(tau * math.log(100), rel=0.02)
     assert found["residue"] < 1e-6
 
 
+def test_critically_damped_loop_by_hand():
+    # the step 1 - (1 + t / tau) exp(-t / tau) reaches 0.632 at 2.146 tau and
+    # stays within 1% from 6.638 tau on
+    dominant, loop_dc = 2 * math.pi * 10e3, 1000.0
+    second, natural = critical_loop(dominant, loop_dc)
+    loop = {"gain": loop_dc, "zeros": [], "poles": [dominant, second] + FAR}
+    closed = sizer.closed_loop(loop, 0.2)
+    assert closed["gain"] == pytest.approx(loop_dc / (0.2 * (1 + loop_dc)), rel=1e-12)
+    found = sizer.step_figures(closed, 0, 0.5, STILL)
+    assert found["tau"] == pytest.approx(2.146 / natural, rel=0.01)
+    assert found["settling"] == pytest.approx(6.638 / natural, rel=0.01)
+    left = 100e-9 * natural
+    assert found["residue"] == pytest.approx(0.5 * (1 + left) * math.exp(-left), rel=0.01)
+
+
+def test_underdamped_loop_against_the_closed_form():
+    # two poles whose closed loop has a damping of 0.4; the closed form
+    # 1 - exp(-zeta wn t) sin(wd t + phi) / sqrt(1 - zeta^2) on a 1 ps grid
+    # gives the last exit from the 1% band
+    dominant, loop_dc, zeta = 2 * math.pi * 10e3, 3000.0, 0.4
+    second = 4 * zeta ** 2 * dominant * (1 + loop_dc)
+    natural = math.sqrt(dominant * second * (1 + loop_dc))
+    zeta = (dominant + second) / (2 * natural)
+    damped = natural * math.sqrt(1 - zeta ** 2)
+    time = np.arange(0, 600e-9, 1e-12)
+    unit = 1 - np.exp(-zeta * natural * time) * np.sin(damped * time + math.acos(zeta)) / \
+        math.sqrt(1 - zeta ** 2)
+    settling = time[np.flatnonzero(np.abs(unit - 1) > 0.01)[-1] + 1]
+
+    loop = {"gain": loop_dc, "zeros": [], "poles": [dominant, second] + FAR}
+    found = sizer.step_figures(sizer.closed_loop(loop, 1.0), 0, 0.5, STILL)
+    assert found["settling"] == pytest.approx(settling, abs=0.15e-9)
+
+
+def test_node_pole_slows_the_step():
+    tau = 5e-9
+    found = sizer.step_figures(first_order(tau), tau, 0.5, STILL)
+    # two equal poles: the critically damped step with tau as its time constant
+    assert found["settling"] == pytest.approx(6.638 * tau, rel=0.01)
+    assert found["tau"] == pytest.approx(tau, rel=0.02)
+
+
+def test_loop_crossing_by_hand():
+    # |A| / sqrt((1 + x / p1^2)(1 + x / p2^2)) = 1 is a quadratic in x = w^2
+    dominant, second, loop_dc = 2 * math.pi * 10e3, 2 * math.pi * 40e6, 3000.0
+    b = dominant ** 2 + second ** 2
+    c = (dominant * second) ** 2 * (1 - loop_dc ** 2)
+    omega = math.sqrt((-b + math.sqrt(b * b - 4 * c)) / 2)
+    margin = 180 - math.degrees(math.atan(omega / dominant) + math.atan(omega / second))
+    ugf, found = sizer.crossing({"gain": loop_dc, "zeros": [], "poles": [dominant, second]},
+                                "hand loop")
+    assert ugf == pytest.approx(omega / (2 * math.pi), rel=2e-3)
+    assert found == pytest.approx(margin, abs=0.2)
+
+
+def test_loop_crossing_with_a_right_half_plane_zero():
+    # with a zero at +2 wu the crossing w = k wu has sqrt(1 + k^2 / 4) = k, so
+    # k = 2 / sqrt(3), and the zero takes atan(k / 2) = 30 deg of the margin
+    dominant, loop_dc = 2 * math.pi * 1e3, 1e4
+    unity = dominant * loop_dc
+    ugf, margin = sizer.crossing({"gain": loop_dc, "zeros": [-2 * unity],
+                                  "poles": [dominant, 1e14]}, "hand loop")
+    assert ugf == pytest.approx(2 / math.sqrt(3) * unity / (2 * math.pi), rel=2e-3)
+    assert margin == pytest.approx(60.0, abs=0.2)
+
+
+@pytest.mark.parametrize("loop, message", [
+    ({"gain": 0.5, "zeros": [], "poles": [1e6]}, "no unity-gain crossing"),
+    ({"gain": 1e9, "zeros": [], "poles": [1e2]}, "no unity-gain crossing"),
+    ({"gain": math.nan, "zeros": [], "poles": [1e6]}, "not finite"),
+])
+def test_loop_without_a_crossing_fails(loop, message):
+    with pytest.raises(SizerError, match=message):
+        sizer.crossing(loop, "hand loop")
+
+
+@pytest.mark.parametrize("system, message", [
+    # three equal poles close with a loop gain over 8 into the right half-plane
+    (sizer.closed_loop({"gain": 100.0, "zeros": [], "poles": [1e8, 1e8, 1e8]}, 1.0), "unstable"),
+    ({"gain": 1.0, "zeros": [], "poles": [-1e8]}, "unstable"),
+    ({"gain": 1.0, "zeros": [], "poles": [1e8, math.nan]}, "not a number"),
+    ({"gain": math.inf, "zeros": [], "poles": [1e8]}, "not a number"),
+    ({"gain": 1.0, "zeros": [], "poles": [0.0]}, "zero or not a number"),
+    ({"gain": 1.0, "zeros": [1e9], "poles": [1e8]}, "1 zeros against 1 poles"),
+    # a 1 us time constant is still at 45% of its step at the end of the window
+    ({"gain": 1.0, "zeros": [], "poles": [1e6]}, "has not settled within 600 ns"),
+])
+def test_unsimulatable_system_fails(system, message):
+    with pytest.raises(SizerError, match=message):
+        sizer.step_figures(system, 0, 0.5, STILL)
+
+
+def test_slow_divider_tail_fails():
+    # a 2% ratio error decaying with 1 us is 1.1% off at 600 ns
+    divider = {"error": 0.02, "tau": 1e-6, "kick": 0.0, "recovery": 1e-8}
+    with pytest.raises(SizerError, match="divider has not settled"):
+        sizer.step_figures(first_order(1e-9), 0, 0.5, divider)
+
+
+@pytest.mark.parametrize("step", [0.0, -0.5, math.nan])
+def test_step_must_be_positive(step):
+    with pytest.raises(SizerError, match="must be positive"):
+        sizer.step_figures(first_order(1e-9), 0, step, STILL)
+
+
 def test_divider_residue_by_hand():
     # a 2% ratio error decaying with 100 ns leaves 0.5 V x 0.02 / e at 100 ns
     divider = {"error": 0.02, "tau": 1e-7, "kick": 0.0, "recovery": 1e-8}
-    found = sizer.step_figures(([1.0], [1e-10, 1.0]), 0, 0.5, divider)
+    found = sizer.step_figures(first_order(1e-10), 0, 0.5, divider)
     assert found["residue"] == pytest.approx(0.5 * 0.02 / math.e, rel=0.02)
 
     # a 5% kick of the reference node recovering with 20 ns leaves 0.5 V x 0.05 / e^5
     divider = {"error": 0.0, "tau": 1e-7, "kick": 0.05, "recovery": 2e-8}
-    found = sizer.step_figures(([1.0], [1e-10, 1.0]), 0, 0.5, divider)
+    found = sizer.step_figures(first_order(1e-10), 0, 0.5, divider)
     assert found["residue"] == pytest.approx(0.5 * 0.05 * math.exp(-5), rel=0.02)
 
 

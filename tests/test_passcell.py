@@ -201,6 +201,15 @@ def test_loop_hand_model_finds_a_crossing(targets):
     assert -180 < found["margin"] < 90
 
 
+def test_loop_hand_model_refuses_a_loop_that_is_not_a_number(targets, monkeypatch):
+    tables = Tables()
+    devices = json.loads(SIZING.read_text())["devices"]
+    network = sizer.Network(tables, "tt", devices["pass"], targets["rule"])
+    monkeypatch.setattr(sizer, "capacitor_value", lambda side: math.nan)
+    with pytest.raises(SizerError, match="not finite"):
+        sizer.servo_loop(tables, "tt", network, devices, targets["servo"], 1.0)
+
+
 def test_network_bench_repeats_the_cell():
     size = cells.load("passcell", SIZING)
     states = [{"name": "equal", "activations": [1 / 9] * 9, "consequents": [0.0] * 9}]

@@ -2,8 +2,12 @@
 # test_setup.py    CI tool check and the Python environment target
 # ============================================================================
 
+import importlib.metadata
+import re
 import shutil
 import subprocess
+import sys
+import tomllib
 
 import pytest
 
@@ -78,3 +82,63 @@ def test_venv_interpreter_that_fails_the_check(tmp_path):
     assert done.returncode != 0
     assert "must be Python 3.11 or later" in done.stderr
     assert not (venv / ".installed").exists()
+
+
+# ----------------------------------------------------------------------------
+# Pinned packages
+# ----------------------------------------------------------------------------
+
+REQUIREMENTS = ROOT / "requirements.txt"
+PIN = re.compile(r"^([A-Za-z0-9][A-Za-z0-9._-]*)==([0-9][A-Za-z0-9.+!-]*)$")
+# ensurepip puts these into every environment, at the version of the Python
+BUNDLED = {"pip", "setuptools"}
+
+
+def canonical(name):
+    return re.sub(r"[-_.]+", "-", name).lower()
+
+
+def read_pins(path):
+    pins = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        match = PIN.match(text)
+        if match is None:
+            raise ValueError(f"{path.name}:{number}: not an exact pin: {line!r}")
+        pins[canonical(match[1])] = match[2]
+    if not pins:
+        raise ValueError(f"{path.name}: no pins")
+    return pins
+
+
+def test_every_named_package_is_pinned():
+    project = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]
+    names = {canonical(name) for name in project["dependencies"]}
+    assert names <= set(read_pins(REQUIREMENTS))
+
+
+def test_installed_packages_are_the_pinned_ones():
+    installed = {canonical(found.metadata["Name"]): found.version
+                 for found in importlib.metadata.distributions()}
+    for name in BUNDLED:
+        installed.pop(name, None)
+    assert sys.prefix != sys.base_prefix, "the tests must run in build/venv"
+    assert installed == read_pins(REQUIREMENTS)
+
+
+@pytest.mark.parametrize("line", ["numpy>=2.4", "numpy", "numpy == 2.4.6 extra", "==2.4.6",
+                                  "numpy==2.4.*"])
+def test_loose_pin_fails(tmp_path, line):
+    path = tmp_path / "requirements.txt"
+    path.write_text(f"# pins\nscipy==1.17.1\n{line}\n")
+    with pytest.raises(ValueError, match="requirements.txt:3: not an exact pin"):
+        read_pins(path)
+
+
+def test_empty_pins_fail(tmp_path):
+    path = tmp_path / "requirements.txt"
+    path.write_text("# no packages\n\n")
+    with pytest.raises(ValueError, match="no pins"):
+        read_pins(path)

@@ -513,34 +513,74 @@ def model(tables, sized, point, level):
     dominant = 1 / (first * (node1 + cc * (1 + gain2)) + second * (node2 + cc))
     second_pole = gm2 * cc / (node1 * node2 + cc * (node1 + node2))
     zero = 1 / (cc * (rz - 1 / gm2))
-    poles = [dominant, second_pole, 1 / (rz * node1)] + [pole for pole, _ in extra]
-    numerator = np.array([1 / zero, 1.0])
-    for _, factor in extra:
-        if factor is not None:
-            numerator = np.polymul(numerator, [1 / factor, 1])
-    denominator = np.array([1.0])
-    for pole in poles:
-        denominator = np.polymul(denominator, [1 / pole, 1])
-    loop_dc = beta * gain1 * gain2
+    loop = {"gain": beta * gain1 * gain2,
+            "zeros": [zero] + [factor for _, factor in extra if factor is not None],
+            "poles": [dominant, second_pole, 1 / (rz * node1)] + [pole for pole, _ in extra]}
+    ugf, margin = crossing(loop, f"{sized['cell']} at {point}")
+    return {"point": found, "parts": parts, "gain_db": 20 * math.log10(gain1 * gain2),
+            "gain1": gain1, "gain2": gain2, "ugf": ugf, "margin": margin,
+            "closed": closed_loop(loop, beta), "node1": node1, "node2": node2,
+            "poles": loop["poles"], "zero": zero, "divider": divider}
 
+
+# ----------------------------------------------------------------------------
+# Linear systems as factors
+# ----------------------------------------------------------------------------
+
+# A system is its DC gain and two lists of corners in rad/s, each a factor
+# (1 + s / corner) above or below; a corner may be complex or negative (a
+# right half-plane root). Polynomials are only formed with s in rad/ns, where
+# their coefficients stay within a few decades of one.
+NS = 1e-9
+# step responses run over this window, in ns, and the linear model must end
+# within this part of its final value
+WINDOW_NS = 600.0
+SETTLED = 1e-3
+
+
+def frequency_response(system, omega):
+    """Complex value of a system at the angular frequencies omega (rad/s)."""
+    s = 1j * np.asarray(omega, dtype=float)
+    value = np.full(s.shape, system["gain"], dtype=complex)
+    for corner in system["zeros"]:
+        value = value * (1 + s / corner)
+    for corner in system["poles"]:
+        value = value / (1 + s / corner)
+    return value
+
+
+def crossing(loop, where):
+    """Unity-gain frequency (Hz) and phase margin (deg) of a loop gain."""
     frequencies = np.logspace(3, 10, 4000)
-    response = loop_dc * np.polyval(numerator, 2j * np.pi * frequencies) / \
-        np.polyval(denominator, 2j * np.pi * frequencies)
-    magnitude = np.abs(response)
+    value = frequency_response(loop, 2 * np.pi * frequencies)
+    if not np.all(np.isfinite(value)):
+        raise SizerError(f"{where}: the loop gain is not finite")
+    magnitude = np.abs(value)
     below = np.flatnonzero(magnitude < 1)
     if below.size == 0 or below[0] == 0:
-        raise SizerError(f"{sized['cell']}: no unity-gain crossing at {point}")
+        raise SizerError(f"{where}: no unity-gain crossing")
     index = below[0]
     ugf = float(np.interp(0, -np.log(magnitude[index - 1:index + 1]),
                           frequencies[index - 1:index + 1]))
-    phase = np.degrees(np.unwrap(np.angle(response)))
-    margin = 180 + float(np.interp(ugf, frequencies, phase))
+    phase = np.degrees(np.unwrap(np.angle(value)))
+    return ugf, 180 + float(np.interp(ugf, frequencies, phase))
 
-    closed = (np.polymul(numerator, [loop_dc / beta]),
-              np.polyadd(denominator, np.polymul(numerator, [loop_dc])))
-    return {"point": found, "parts": parts, "gain_db": 20 * math.log10(gain1 * gain2),
-            "gain1": gain1, "gain2": gain2, "ugf": ugf, "margin": margin, "closed": closed,
-            "node1": node1, "node2": node2, "poles": poles, "zero": zero, "divider": divider}
+
+def factors(corners):
+    """Polynomial in s (rad/ns) of the factors (1 + s / corner)."""
+    polynomial = np.array([1.0])
+    for corner in corners:
+        polynomial = np.polymul(polynomial, [1 / (corner * NS), 1])
+    return polynomial
+
+
+def closed_loop(loop, beta):
+    """Closed-loop system of a loop gain with feedback factor beta."""
+    numerator = factors(loop["zeros"])
+    denominator = np.polyadd(factors(loop["poles"]), loop["gain"] * numerator)
+    poles = -np.roots(denominator) / NS
+    gain = loop["gain"] / (beta * (1 + loop["gain"]))
+    return {"gain": gain, "zeros": list(loop["zeros"]), "poles": list(poles)}
 
 
 def tap_capacitance(entry, device, parts, follows=None):
@@ -556,23 +596,50 @@ def step_figures(closed, node_tau, step, divider):
     out then carries that part of the step, decaying with Rtop Ctop. The kick
     of the reference node decays with its own decoupling.
     """
-    numerator, denominator = closed
-    time = np.linspace(0, 600e-9, 6001)
-    mismatch = 1 + divider["error"] * np.exp(-time / divider["tau"]) \
-        - divider["kick"] * np.exp(-time / divider["recovery"])
-    _, small = signal.step((numerator, denominator), T=time)
-    small = small * mismatch
+    if not step > 0:
+        raise SizerError(f"step response: the step must be positive, found {step!r}")
+    time = np.linspace(0, WINDOW_NS, 6001)
+    mismatch = 1 + divider["error"] * np.exp(-time / (divider["tau"] / NS)) \
+        - divider["kick"] * np.exp(-time / (divider["recovery"] / NS))
+    small = step_response(closed, time) * mismatch
     final = small[-1]
     tau = float(np.interp(0.632 * final, np.maximum.accumulate(small), time))
     if node_tau > 0:
-        denominator = np.polymul(denominator, [node_tau, 1])
-    _, response = signal.step((numerator, denominator), T=time)
-    response = response * mismatch
+        closed = dict(closed, poles=list(closed["poles"]) + [1 / node_tau])
+    response = step_response(closed, time) * mismatch
+
+    # the figures take the last sample as the final value; the divider's slow
+    # tail may leave it off the true one, but only by a part of the 1% band
+    if abs(response[-1] / closed["gain"] - 1) > 0.01:
+        raise SizerError(f"step response: the divider has not settled to 1% within "
+                         f"{WINDOW_NS:.0f} ns")
     error = np.abs(response / response[-1] - 1) * step
     outside = np.flatnonzero(error > 0.01 * step)
-    settling = float(time[outside[-1] + 1]) if outside.size else 0.0
-    residue = float(np.interp(100e-9, time, error))
-    return {"tau": tau, "settling": settling, "residue": residue}
+    settling = float(time[outside[-1] + 1])
+    residue = float(np.interp(100, time, error))
+    return {"tau": tau * NS, "settling": settling * NS, "residue": residue}
+
+
+def step_response(system, time):
+    """Unit step response of a stable system over time (ns)."""
+    zeros = np.asarray(system["zeros"], dtype=complex) * NS
+    poles = np.asarray(system["poles"], dtype=complex) * NS
+    values = np.concatenate([zeros, poles, [system["gain"]]])
+    if not np.all(np.isfinite(values)) or not np.all(values != 0):
+        raise SizerError("step response: a gain or corner is zero or not a number")
+    if zeros.size >= poles.size:
+        raise SizerError(f"step response: {zeros.size} zeros against {poles.size} poles")
+    if np.any(poles.real <= 0):
+        unstable = ", ".join(f"{-pole:.3g}" for pole in poles if pole.real <= 0)
+        raise SizerError(f"step response: unstable, poles at {unstable} rad/ns")
+    gain = system["gain"] * np.prod(poles) / np.prod(zeros)
+    _, found = signal.step(signal.ZerosPolesGain(-zeros, -poles, gain.real), T=time)
+    if not np.all(np.isfinite(found)):
+        raise SizerError("step response: the simulation of the linear model is not finite")
+    if abs(found[-1] / system["gain"] - 1) > SETTLED:
+        raise SizerError(f"step response: the linear model has not settled within "
+                         f"{time[-1]:.0f} ns")
+    return found
 
 
 def pelgrom(device):

@@ -17,9 +17,14 @@ Pass the tests:
 
     make test
 
-The first of them to run creates a Python environment in `build/venv` and
-installs the packages of `pyproject.toml` into it. Later runs use it as it
-is, `make clean` keeps it and `make distclean` removes it.
+The first of them to run creates a Python environment in `build/venv` with
+the `python3` first on the PATH and installs the pinned packages of
+`requirements.txt` into it. Later runs use it as it is, `make clean` keeps it
+and `make distclean` removes it. The pinned set was installed and passed
+`.ci/run` under Python 3.11.7 and Python 3.13.5. `make requirements
+BOOT_PYTHON=python3.11` rewrites the pins from the newest releases of the
+packages that `pyproject.toml` names, and the tests fail when the environment
+holds a package or version that `requirements.txt` does not pin.
 
 Both commands first build the gm/ID tables (`make tables`, 18 ngspice sweeps
 of nfet_01v8 and pfet_01v8 at tt, ss and ff and at -40 C, 27 C and 85 C,
@@ -47,8 +52,7 @@ the two commands above on a clean clone and prints the pending list. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, which is not a sign-off.
 
-The plots of the reference model note are made by `make model-figures`,
-which adds matplotlib to the environment on its first run.
+The plots of the reference model note are made by `make model-figures`.
 
 ## 2 Requirements
 
@@ -57,7 +61,7 @@ which adds matplotlib to the environment on its first run.
 | `signoff` | sign-off: DRC, LVS, extraction and the benches on the extracted netlist |
 | ngspice 45 | benches and tests |
 | Magic 8.3, netgen, KLayout | run by `signoff` |
-| `python3` 3.11 or later with venv | creates `build/venv` with numpy, scipy, spicelib, jinja2, klayout and pytest for the generators and tests |
+| `python3` 3.11 or later with venv | creates `build/venv` with numpy, scipy, jinja2, klayout, matplotlib and pytest at the versions of `requirements.txt` |
 | SKY130 PDK in `$PDK_ROOT` (sky130A) | models and rules |
 
 ## 3 Layout of the repository
