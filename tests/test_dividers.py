@@ -102,6 +102,13 @@ def test_time_constant_of_single_units():
     assert tau == pytest.approx(0.5e6 * 10e-15, rel=1e-9)
 
 
+@pytest.mark.parametrize("unit, cap, load", [(1e6, 0.0, 0.0), (1e6, math.nan, 10e-15),
+                                             (-1e6, 1e-15, 10e-15), (math.inf, 1e-15, 10e-15)])
+def test_time_constant_of_a_broken_chain_fails(unit, cap, load):
+    with pytest.raises(SizerError, match="must be positive numbers"):
+        sizer.slowest_mode((2, 1), unit, cap, load)
+
+
 def test_sized_offset_meets_its_share(sized):
     figures = json.loads((sized / "dividers.study.json").read_text())
     assert figures["shared"]["offset"]["ff"]["copy"] <= 1.5e-3

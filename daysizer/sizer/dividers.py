@@ -113,6 +113,9 @@ def slowest_mode(legs, unit, cap, load):
             if first is not None and second is not None:
                 conductance[first, second] -= 1 / unit
                 conductance[second, first] -= 1 / unit
+    if not (np.all(np.isfinite(capacitance)) and np.all(capacitance > 0) and 0 < unit < np.inf):
+        raise SizerError(f"tap time constant: unit {unit!r} ohm and node capacitances "
+                         f"{capacitance.tolist()} must be positive numbers")
     rates = np.linalg.eigvals(conductance / capacitance[:, None])
     return 1 / float(np.min(rates.real))
 
