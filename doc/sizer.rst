@@ -481,13 +481,16 @@ figures in the DEFUZZ architecture study note.
 The amplifier module holds each loop gain as its DC gain and two lists of
 corner frequencies, one factor (1 + s/corner) each, so that the AC sweep of
 the loop is a product of factors. The closed loop is found as the roots of
-its polynomial in s, formed in rad/ns, where the coefficients of the pass
-amplifier's loop lie within a few decades of one. In rad/s they spanned
-1e-57 to 3e4, and scipy 1.18.1 then returned a NaN step with a settling of
-zero. The step runs over 600 ns with time in ns. A system that is
-unstable, improper, not a number, or not settled to 0.1% of its final value
-by the end of the window stops the sizer with its reason, and so does a
-divider tail that leaves the last sample outside the 1% band.
+its polynomial in s, formed in rad/ns, and its step runs over 600 ns with
+time in ns. Relative to the constant term, the closed-loop coefficients of
+the three amplifiers then lie between 1 and 3.7e3 at every point and level.
+In rad/s they reach down to 1.8e-62 (sizing of the CI run on a clean clone
+of 7d4c3af, read again by a script outside the repository). Under scipy
+1.18.1 the former model in rad/s gave settlings of 0 ns, and time constants
+of zero or up to 3% off. A system that is unstable, improper or not a
+number, or that has not settled to 0.1% of its final value by the end of the
+window, stops the sizer with its reason. So does a divider tail that leaves
+the last sample outside the 1% band.
 
 8 Not done
 ==========

@@ -529,8 +529,9 @@ def model(tables, sized, point, level):
 
 # A system is its DC gain and two lists of corners in rad/s, each a factor
 # (1 + s / corner) above or below; a corner may be complex or negative (a
-# right half-plane root). Polynomials are only formed with s in rad/ns, where
-# their coefficients stay within a few decades of one.
+# right half-plane root). Polynomials are formed with s in rad/ns only. In
+# rad/s their coefficients span some sixty decades, and scipy's step
+# simulation can overflow on them.
 NS = 1e-9
 # step responses run over this window, in ns, and the linear model must end
 # within this part of its final value
