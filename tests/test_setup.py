@@ -107,7 +107,10 @@ def read_pins(path):
         match = PIN.match(text)
         if match is None:
             raise ValueError(f"{path.name}:{number}: not an exact pin: {line!r}")
-        pins[canonical(match[1])] = match[2]
+        name = canonical(match[1])
+        if name in pins:
+            raise ValueError(f"{path.name}:{number}: {match[1]} is pinned twice")
+        pins[name] = match[2]
     if not pins:
         raise ValueError(f"{path.name}: no pins")
     return pins
@@ -134,6 +137,14 @@ def test_loose_pin_fails(tmp_path, line):
     path = tmp_path / "requirements.txt"
     path.write_text(f"# pins\nscipy==1.17.1\n{line}\n")
     with pytest.raises(ValueError, match="requirements.txt:3: not an exact pin"):
+        read_pins(path)
+
+
+@pytest.mark.parametrize("second", ["numpy==2.5.5", "NumPy==2.4.6"])
+def test_package_pinned_twice_fails(tmp_path, second):
+    path = tmp_path / "requirements.txt"
+    path.write_text(f"numpy==2.4.6\nscipy==1.17.1\n{second}\n")
+    with pytest.raises(ValueError, match="requirements.txt:3: .* is pinned twice"):
         read_pins(path)
 
 

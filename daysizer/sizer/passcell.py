@@ -484,9 +484,10 @@ def servo_loop(tables, point, network, devices, servo, activation):
         return value
 
     low, high = 1e3, 1e11
-    if not (math.isfinite(abs(gain(low))) and math.isfinite(abs(gain(high)))):
+    at_low, at_high = abs(gain(low)), abs(gain(high))
+    if not (math.isfinite(at_low) and math.isfinite(at_high)):
         raise SizerError(f"servo loop at {point}: the loop gain is not finite")
-    if abs(gain(low)) < 1 or abs(gain(high)) > 1:
+    if at_low < 1 or at_high > 1:
         raise SizerError(f"servo loop at {point}: no unity crossing between 1 krad/s and "
                          "100 Grad/s")
     crossing = brentq(lambda omega: math.log(abs(gain(omega))), low, high, xtol=1e-3)
