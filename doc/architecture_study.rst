@@ -571,9 +571,16 @@ architecture, section 6, which leaves about 1.3 mV of gain error.
 4.6 Area
 --------
 
-The area is counted from device areas and resistor squares, against
-20,000 um2, with the architecture's allowance of 2,500 um2 for the ring and
-routing.
+Every cell is counted one way from its sizing file, with the instance
+counts of its template, until the drawn area replaces the count. A device
+counts W x (L + 0.7 um) and an xhigh-poly resistor (W + 0.5 um) x
+(L + 2 um), both times a layout factor of 2, and a MIM plate
+(side + 1 um)^2 without the factor. The rules are counted nine times and the
+dividers ten times. MULT is the exception, because its figure is that of its
+drawn layout. The block is held against 20,000 um2 with the architecture's
+allowance of 2,500 um2 for the ring and routing. The figures below are those
+of the sizers' run on the targets of the repository (``daysizer.sizer``
+modules ``passcell``, ``amplifier``, ``czgen`` and ``dividers``).
 
 .. list-table::
    :header-rows: 1
@@ -584,11 +591,11 @@ routing.
      - share (um2)
    * - nine rules, as drawn for MULT
      - 10,306
-     - 1,053
+     - 3,554
      - 9,000
    * - ten dividers and the reference string
-     - 9,828
-     - 9,828
+     - 19,031
+     - 19,031
      - 1,500
    * - nine inverting stages
      -
@@ -607,16 +614,16 @@ routing.
      - 1,450
      - 600
    * - CZGEN or bias
-     - 124
-     - 124
+     - 154
+     - 154
      - 200
    * - ring and routing
      - 2,500
      - 2,500
      - 2,500
    * - total
-     - 25,717
-     - 19,962
+     - 34,949
+     - 31,696
      - 20,000
 
 The dividers set the area in both forms. Their xhigh-poly mismatch
@@ -717,7 +724,7 @@ The pass form is chosen, for the reasons below.
 3. The planned node settles with the cells' own loops in 229 ns to 339 ns,
    and its cells reach 78 mV of surface error at ss. The pass node has a
    time constant of 3 ns, and its rules 1.9 mV to 5.3 mV of surface error.
-4. The planned form needs 25,700 um2, the pass form 20,000 um2.
+4. The planned form needs 34,900 um2, the pass form 31,700 um2.
 
 The cost of the pass form is a servo in every rule that must be made stable
 at small activations and fast at turn-on, a difference amplifier whose
@@ -759,8 +766,13 @@ and what limits it.
      - planned form 89.7 dB; pass form 65.5 dB
      - each pair of the difference amplifier carries 0.1 V of difference at
        the edge of the range and compresses
+   * - area
+     - 20,000 um2
+     - pass form 31,696 um2, counted with instance counts
+     - the ten dividers take 19,031 um2 of it for their matching
+       (section 4.6)
 
-The pass form closes the injection at Vy+ = Vy-, the supply current (126 uA
-of 200 uA) and the area (19,962 um2 of 20,000 um2, with no margin), and its
-rules' surface error of 5.3 mV leaves room in the 20 mV, once the servo
-holds the operating points at which it was computed.
+The pass form closes the injection at Vy+ = Vy- and the supply current
+(126 uA of 200 uA), and its rules' surface error of 5.3 mV leaves room in
+the 20 mV, once the servo holds the operating points at which it was
+computed.

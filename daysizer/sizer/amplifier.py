@@ -16,6 +16,7 @@ from daysizer.sizer.common import (MID, POINTS, Predictions, SizerError, Tables,
                                    check_finger, device_entry, finger, gate_voltage, settle,
                                    size_group, write_predictions, write_sizing)
 from daysizer.sizer.common import command, kit_matching, read_toml, section_table
+from daysizer.sizer.common import area_rollup
 
 CONFIGURATIONS = ("amp_planned", "amp_pass", "amp_invert")
 # the differential difference amplifiers: the pass form's output amplifier
@@ -81,14 +82,6 @@ MIM_MIN = 2.0
 
 # gate-drain overlap of the kit's models, F/um; the tables leave it out
 OVERLAP = {"nfet": 0.245e-15, "pfet": 0.0525e-15}
-
-# drawn area of a device is W x (L + this) for the source and drain strips,
-# times the layout factor of the targets; a resistor adds its heads and
-# spacing, and a MIM plate its enclosure
-STRIPS = 0.7
-RES_SPACE = 0.5
-RES_HEADS = 2.0
-MIM_EDGE = 1.0
 
 
 def resistor_length(value, width):
@@ -688,31 +681,35 @@ def tail_error(sized, found):
     return mismatch * abs(plus["id"] - minus["id"]) / slope
 
 
+# ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+
 def area(sized, factor):
-    """Drawn area of the amplifier's devices, compensation included."""
-    count = 0.0
-    for group, names in INSTANCES[sized["cell"]].items():
-        device = sized["devices"][group]
-        count += len(names) * device["w"] * (device["l"] + STRIPS)
+    """Roll-up of the amplifier's devices and its compensation."""
     operating = sized["operating"]
-    rz = resistor_area(operating["rz_l"], operating["resistor_w"])
-    return factor * (count + rz) + mim_area(operating["cc_side"])
-
-
-def resistor_area(length, width):
-    return (width + RES_SPACE) * (length + RES_HEADS)
-
-
-def mim_area(side):
-    return (side + MIM_EDGE) ** 2
+    instances = {group: len(names) for group, names in INSTANCES[sized["cell"]].items()}
+    return area_rollup(sized["devices"], instances,
+                       [("RZ", operating["resistor_w"], operating["rz_l"], 1)],
+                       [("CC", operating["cc_side"], 1)], factor)
 
 
 def network_area(sized, factor):
+    """Roll-up of the feedback divider and its capacitors."""
     operating = sized["operating"]
     width = operating["resistor_w"]
-    resistors = sum(resistor_area(operating[key], width) for key in ("rtop_l", "rbot_l"))
-    capacitors = sum(mim_area(operating[key]) for key in ("ctop_side", "cbot_side"))
-    return factor * resistors + capacitors, resistors, capacitors
+    return area_rollup({}, {}, [("RT", width, operating["rtop_l"], 1),
+                                ("RB", width, operating["rbot_l"], 1)],
+                       [("CT", operating["ctop_side"], 1), ("CB", operating["cbot_side"], 1)],
+                       factor)
+
+
+def load_area(sized):
+    return area_rollup({}, {}, capacitors=[("load", sized["operating"]["load_side"], 1)])
+
+
+def kind_total(rollup, kind):
+    return sum(row["um2"] for row in rollup["rows"] if row["kind"] == kind)
 
 
 def squares(sized):
@@ -934,19 +931,24 @@ def predict(tables, sized, common):
             "node1_ff": middle["node1"] * 1e15, "node2_ff": middle["node2"] * 1e15,
         })
     factor = common["layout_factor"]
+    own = area(sized, factor)
     if sized["cell"] == "amp_invert":
         return {"cell": sized["cell"], "beta": beta, "points": points,
-                "area_um2": area(sized, factor), "node_tau_ns": node_tau * 1e9,
+                "area_um2": own["total_um2"], "area_rows": own["rows"],
+                "node_tau_ns": node_tau * 1e9,
                 "tap_capacitance_ff": (operating["node_capacitance"] -
                                        operating["cells_capacitance"]) * 1e15}
-    network_total, resistors, capacitors = network_area(sized, factor)
+    network = network_area(sized, factor)
+    load = load_area(sized)
     total = resistance(operating["rtop_l"], operating["resistor_w"], "ff") + \
         resistance(operating["rbot_l"], operating["resistor_w"], "ff")
     divider = max(abs(level - reference_level(sized, "ff")) for level in LEVELS) / total
     return {"cell": sized["cell"], "beta": beta, "points": points,
-            "area_um2": area(sized, factor), "network_area_um2": network_total,
-            "network_resistor_um2": factor * resistors, "network_capacitor_um2": capacitors,
-            "load_area_um2": mim_area(operating["load_side"]),
+            "area_um2": own["total_um2"], "area_rows": own["rows"],
+            "network_area_um2": network["total_um2"], "network_area_rows": network["rows"],
+            "network_resistor_um2": kind_total(network, "resistor"),
+            "network_capacitor_um2": kind_total(network, "mim"),
+            "load_area_um2": load["total_um2"], "load_area_rows": load["rows"],
             "squares": squares(sized), "network_current_ua": divider * 1e6,
             "node_tau_ns": node_tau * 1e9}
 

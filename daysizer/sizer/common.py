@@ -199,6 +199,93 @@ class Predictions:
 
 
 # ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+
+# Until the layout gives its own figure, a device counts W x (L + STRIPS) for
+# its source and drain strips and a resistor (W + RES_SPACE) x (L + RES_HEADS),
+# both times the layout factor. A MIM plate counts its enclosure and no factor.
+LAYOUT_FACTOR = 2.0
+STRIPS        = 0.7
+RES_SPACE     = 0.5
+RES_HEADS     = 2.0
+MIM_EDGE      = 1.0
+
+
+def resistor_area(length, width):
+    return (width + RES_SPACE) * (length + RES_HEADS)
+
+
+def mim_area(side):
+    return (side + MIM_EDGE) ** 2
+
+
+def _size(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or \
+            not math.isfinite(value) or value <= 0:
+        raise SizerError(f"area: {what} must be a positive number, found {value!r}")
+    return float(value)
+
+
+def _count(value, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizerError(f"area: {what} must be a whole count of at least 1, found {value!r}")
+    return value
+
+
+def _entries(entries, size, what):
+    for entry in entries:
+        if not isinstance(entry, (tuple, list)) or len(entry) != size:
+            raise SizerError(f"area: a {what} needs {size} fields, found {entry!r}")
+        yield entry
+
+
+def area_rollup(devices, instances, resistors=(), capacitors=(), factor=LAYOUT_FACTOR):
+    """Area of a cell from its sizes and the instance counts of its template.
+
+    Every device group must have a count, so that no group is left out.
+    """
+    factor = _size(factor, "the layout factor")
+    missing = sorted(set(instances) - set(devices))
+    if missing:
+        raise SizerError(f"area: counted groups {missing} have no sizes")
+    uncounted = sorted(set(devices) - set(instances))
+    if uncounted:
+        raise SizerError(f"area: groups {uncounted} have no instance count")
+
+    rows = []
+
+    def add(name, kind, count, width, length, each):
+        if any(row["name"] == name for row in rows):
+            raise SizerError(f"area: {name!r} is counted twice")
+        rows.append({"name": name, "kind": kind, "count": count, "w": width, "l": length,
+                     "each_um2": each, "um2": count * each})
+
+    # devices
+    for group, count in instances.items():
+        device = devices[group]
+        if not isinstance(device, dict):
+            raise SizerError(f"area: group {group!r} is not a table of sizes")
+        count = _count(count, f"the count of {group}")
+        width = _size(device.get("w"), f"w of {group}")
+        length = _size(device.get("l"), f"l of {group}")
+        add(group, device.get("type", "device"), count, width, length,
+            factor * width * (length + STRIPS))
+
+    # xhigh-poly resistors and MIM plates
+    for name, width, length, count in _entries(resistors, 4, "resistor"):
+        count = _count(count, f"the count of {name}")
+        width, length = _size(width, f"w of {name}"), _size(length, f"l of {name}")
+        add(name, "resistor", count, width, length, factor * resistor_area(length, width))
+    for name, side, count in _entries(capacitors, 3, "capacitor"):
+        count = _count(count, f"the count of {name}")
+        side = _size(side, f"side of {name}")
+        add(name, "mim", count, side, side, mim_area(side))
+
+    return {"rows": rows, "total_um2": sum(row["um2"] for row in rows)}
+
+
+# ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
 
@@ -236,6 +323,19 @@ def section_table(data, name, keys, path):
     if extra:
         raise SizerError(f"{where} has unknown keys {sorted(extra)}")
     return table, where
+
+
+def read_sections(data, sections, path, others=("devices",)):
+    """The named sections of a targets file, a number for every key but corner."""
+    unknown = set(data) - set(sections) - set(others)
+    if unknown:
+        raise SizerError(f"{Path(path).name}: unknown sections {sorted(unknown)}")
+    targets = {}
+    for section, keys in sections.items():
+        table, where = section_table(data, section, keys, path)
+        targets[section] = {key: _value(table, key, where, str if key == "corner" else float)
+                            for key in sorted(keys)}
+    return targets
 
 
 def command(module, label, run, argv=None, errors=(), report=None):

@@ -11,15 +11,16 @@ from daysizer import gmid
 from daysizer.sizer.common import (CI_CORNERS, MID, POINTS, Predictions, SizerError, Tables,
                                     _group, _value, bias, device_entry, finger, settle,
                                     size_group, write_predictions, write_sizing)
-from daysizer.sizer.common import command, kit_matching, read_toml
+from daysizer.sizer.common import area_rollup, command, kit_matching, read_toml
 from daysizer.sizer.dividers import (end_capacitance, length_for, load_mult, resistance,
-                                     unit_area, unit_mismatch)
+                                     unit_mismatch)
 from daysizer.sizer.mult import mult_point
 
-
-# layout estimate of one finger: diffusion ends and gate extensions
-FINGER_EXTRA_W = 0.6
-FINGER_EXTRA_L = 0.9
+# instances of each group, as the template draws them; the NMOS diode at ib
+# is a stand-in of the benches and not part of the cell
+INSTANCES = {"nbias": ("MNB",), "sink_tail": ("MNT",), "sink_cascode": ("MNC",),
+             "tail": ("MPT",), "leg": ("MPC",), "amplifier": ("MPA",), "zero": ("MPZ",)}
+RESISTORS = ("RZ",)
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -114,11 +115,12 @@ def mirror_spread(entry, first, second):
                                                  + 1 / (second["w"] * second["l"]))
 
 
-def area(devices, width, length):
-    total = 0.0
-    for device in devices.values():
-        total += device["nf"] * (finger(device) + FINGER_EXTRA_W) * (device["l"] + FINGER_EXTRA_L)
-    return total + unit_area(width, length)
+def area(devices, operating):
+    """Roll-up of the cell, every device group and the cz resistor."""
+    instances = {group: len(names) for group, names in INSTANCES.items()}
+    counted = {group: device for group, device in devices.items() if group != "standin"}
+    return area_rollup(counted, instances, [(name, operating["zero_w"], operating["zero_l"], 1)
+                                            for name in RESISTORS])
 
 
 # ----------------------------------------------------------------------------
@@ -246,10 +248,9 @@ def czgen_study(tables, devices, operating, found, simulated, mult, count):
             + mirror_spread(at["MPT"], devices["tail"], devices["zero"]) ** 2
             + unit_mismatch(width, length) ** 2)
         sigma[point] = spread[point] * simulated[point]["cz"]
+    rollup = area(devices, operating)
     return {"points": points, "cz_sigma": sigma, "cz_spread": spread,
-            "area": area({key: value for key, value in devices.items() if key != "standin"},
-                         width, length),
-            "vx0": operating["vx0"]}
+            "area": rollup["total_um2"], "area_rows": rollup["rows"], "vx0": operating["vx0"]}
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 
 from daysizer import gmid, sizing
 from daysizer.sizer.common import MID, POINTS, SizerError, Tables, _value, finger, write_sizing
-from daysizer.sizer.common import command, read_toml
+from daysizer.sizer.common import area_rollup, command, read_toml
 from daysizer.sizer.mult import mult_point, mult_study
 
 # ----------------------------------------------------------------------------
@@ -33,11 +33,9 @@ POLY_CAP = 0.106e-15
 # the kit adds 2.08 um of end region to the length of each end capacitor
 CAP_END = 2.08
 
-# layout estimate, strips at the resistor spacing with a contact region at each end
-SPACING = 0.48
-END_LENGTH = 2.0
-
 DIVIDERS = 9
+# the nine input dividers and the feedback copy
+COPIES = DIVIDERS + 1
 SPAN = (0.4, 1.4)
 
 
@@ -91,8 +89,12 @@ def end_capacitance(width, length, point):
     return 0.5 * body_width * (length + CAP_END) * POLY_CAP * POLY_CAP_FACTOR[process_of(point)]
 
 
-def unit_area(width, length):
-    return (width + SPACING) * (length + 2 * END_LENGTH)
+def divider_area(width, unit, signal, common, string=None, copies=COPIES):
+    """Roll-up of unit chains as the template draws them, with the reference string."""
+    resistors = [("RS", width, unit, copies * signal), ("RC", width, unit, copies * common)]
+    if string is not None:
+        resistors += [("RT", width, string["top"], 1), ("RB", width, string["bottom"], 1)]
+    return area_rollup({}, {}, resistors)
 
 
 def slowest_mode(legs, unit, cap, load):
@@ -316,16 +318,16 @@ def size_planned(targets, window, tables, mult, mult_points):
         }
 
     squares = units * unit / width
-    area = units * unit_area(width, unit)
-    string_area = sum(unit_area(width, string[key]) for key in ("top", "bottom"))
     string_squares = (string["top"] + string["bottom"]) / width
+    rollup = divider_area(width, unit, signal, common, string)
     shared = {
         "width": width, "unit_length": unit, "units_signal": signal, "units_common": common,
         "alpha": alpha, "vb_ratio": ratio, "string": string, "fast_unit_length": fast_unit,
         "fast_total": fast_total, "sigma_unit": sigma_unit, "sigma_ratio": sigma_ratio,
-        "squares_divider": squares, "area_divider": area,
-        "squares": (DIVIDERS + 1) * squares + string_squares,
-        "area": (DIVIDERS + 1) * area + string_area,
+        "squares_divider": squares,
+        "area_divider": divider_area(width, unit, signal, common, copies=1)["total_um2"],
+        "squares": COPIES * squares + string_squares,
+        "area": rollup["total_um2"], "area_rows": rollup["rows"],
         "points": {point: at(point, True) for point in POINTS},
         "simulated": {point: at(point, False) for point in POINTS},
         "offset": offsets,
@@ -375,11 +377,18 @@ def three_resistor(planned, window, tables, mult, mult_points, thevenin):
                                 load),
         }
     units = sum(counts.values())
+
+    # no template draws this option, so its legs are counted from the targets
+    def legs(copies):
+        return area_rollup({}, {}, [(name, width, unit, copies * count)
+                                    for name, count in counts.items()])
+
+    rollup = legs(COPIES)
     return {"width": width, "unit_length": unit, "counts": counts, "alpha": share["input"],
             "offset_share": share["supply"], "sigma_unit": sigma_unit,
-            "squares_divider": units * unit / width, "area_divider": units * unit_area(width, unit),
-            "squares": (DIVIDERS + 1) * units * unit / width,
-            "area": (DIVIDERS + 1) * units * unit_area(width, unit), "points": found}
+            "squares_divider": units * unit / width, "area_divider": legs(1)["total_um2"],
+            "squares": COPIES * units * unit / width,
+            "area": rollup["total_um2"], "area_rows": rollup["rows"], "points": found}
 
 
 # ----------------------------------------------------------------------------
@@ -415,14 +424,13 @@ def size_pass(targets, shared):
         return entry
 
     squares = units * unit / width
-    area = units * unit_area(width, unit)
-    string_area = sum(unit_area(width, string[key]) for key in ("top", "bottom"))
+    rollup = divider_area(width, unit, signal, common, string)
     return {"alpha": alpha, "vcm": form["vcm"], "reference_target": target,
             "units_signal": signal, "units_common": common, "unit_length": unit, "width": width,
             "string": string, "sigma_ratio": sigma_ratio, "squares_divider": squares,
-            "area_divider": area,
-            "squares": (DIVIDERS + 1) * squares + (string["top"] + string["bottom"]) / width,
-            "area": (DIVIDERS + 1) * area + string_area,
+            "area_divider": divider_area(width, unit, signal, common, copies=1)["total_um2"],
+            "squares": COPIES * squares + (string["top"] + string["bottom"]) / width,
+            "area": rollup["total_um2"], "area_rows": rollup["rows"],
             "points": {point: at(point, True) for point in POINTS},
             "simulated": {point: at(point, False) for point in POINTS}}
 

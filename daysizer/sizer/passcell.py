@@ -14,7 +14,8 @@ from daysizer import gmid, model, surface
 from daysizer.sizer.common import (CI_CORNERS, POINTS, Predictions, SizerError, Tables, _group,
                                     _value, bias, check_finger, greatest, settle,
                                     write_predictions, write_sizing)
-from daysizer.sizer.common import MODELS, command, kit_matching, read_toml, section_table
+from daysizer.sizer.common import MODELS, area_rollup, command, kit_matching, read_toml
+from daysizer.sizer.common import section_table
 
 ROOT    = Path(__file__).resolve().parent.parent.parent
 SURFACE = ROOT / "tests" / "cases" / "surface_points.csv"
@@ -25,8 +26,13 @@ SECTIONS = {
 }
 GROUPS = ("pass", "servo_in", "servo_load", "servo_gain", "servo_tail", "servo_source")
 FIXED  = GROUPS[1:]
-GROUP_OF = {"R": "pass", "T": "servo_tail", "I1": "servo_in", "I2": "servo_in",
-            "L1": "servo_load", "L2": "servo_load", "G": "servo_gain", "S": "servo_source"}
+
+# instances of each group in one rule, as the template draws them
+INSTANCES  = {"pass": ("PP", "PM", "R"), "servo_in": ("I1", "I2"), "servo_load": ("L1", "L2"),
+              "servo_gain": ("G",), "servo_tail": ("T",), "servo_source": ("S",)}
+CAPACITORS = ("C",)
+GROUP_OF   = {name: group for group, names in INSTANCES.items() for name in names}
+RULES      = 9
 
 # tabulated VDS used between source and drain, and the window over which a
 # conductance is read as the benches read it
@@ -188,12 +194,13 @@ class Network:
         self.low = rule["vcm"] - rule["vr"] / 2
         self.high = rule["vcm"] + rule["vr"] / 2
         self.full_scale = rule["conductance"] * rule["vr"]
+        self.replica = self.channel
         self._gates = {}
 
     def gate(self, activation):
         key = round(float(activation), 9)
         if key not in self._gates:
-            self._gates[key] = self.channel.gate_for(key * self.full_scale, self.low, self.high)
+            self._gates[key] = self.replica.gate_for(key * self.full_scale, self.low, self.high)
         return self._gates[key]
 
     def weight(self, activation):
@@ -515,10 +522,11 @@ def device_capacitance(tables, point, devices, name, entry, quantity):
     return table.lookup(quantity, *args) * device["w"]
 
 
-def device_area(devices, servo):
-    area = sum(entry["w"] * entry["l"] for name, entry in devices.items() if name != "pass")
-    area += 3 * devices["pass"]["w"] * devices["pass"]["l"]
-    return area + servo["capacitor"] ** 2
+def rule_area(devices, servo, copies=RULES):
+    """Roll-up of the nine rules, every instance of each group counted."""
+    instances = {group: copies * len(names) for group, names in INSTANCES.items()}
+    return area_rollup(devices, instances,
+                       capacitors=[(name, servo["capacitor"], copies) for name in CAPACITORS])
 
 
 # ----------------------------------------------------------------------------
@@ -591,7 +599,9 @@ def size_passcell(targets, tables, points, matching):
             predictions.add(point, "full", "k", "pass", network.weight(1.0))
             predictions.add(point, "full", "current", "servo",
                             found_servo["T"]["id"] + found_servo["S"]["id"])
-    study["area"] = 9 * device_area(devices, servo)
+    rules = rule_area(devices, servo)
+    study["area"] = rules["total_um2"]
+    study["area_rows"] = rules["rows"]
     study["amplifier_input"] = rule["amplifier_input"]
     return devices, operating, predictions, study
 

@@ -241,22 +241,23 @@ def form_rows(cell, predicted, simulated, checked):
                 figures["offset_high_out_mv"], checked.get(cell + "_high") if mc else None,
                 "amp_offset", RATIO)
 
-    add("area", "all", "inverting stage devices and compensation" if inverter else
-        "amplifier devices and compensation", "um2", predicted["area_um2"], None, "hand", RATIO,
-        None if inverter else {"max": AREA})
+    counted = ", counted with instance counts"
+    add("area", "all", ("inverting stage devices and compensation" if inverter else
+                        "amplifier devices and compensation") + counted, "um2",
+        predicted["area_um2"], None, "hand", RATIO, None if inverter else {"max": AREA})
     if inverter:
-        add("area", "all", f"{name}nine stages", "um2", SHARES * predicted["area_um2"], None,
-            "hand", RATIO)
+        add("area", "all", f"{name}nine stages{counted}", "um2", SHARES * predicted["area_um2"],
+            None, "hand", RATIO)
         add("supply", "ff", f"{name}nine stages, worst consequent", "uA",
             SHARES * predicted["points"]["ff"]["supply_ua"], None, "hand", RATIO)
         add("loop", "all", f"{name}time constant of the divider tap with its gate load",
             "ns", predicted["node_tau_ns"], None, "hand", RATIO)
         return rows
-    add("area", "all", "1 pF MIM load", "um2", predicted["load_area_um2"], None, "hand", RATIO,
-        {"max": LOAD_AREA})
-    add("area", "all", "feedback network capacitors", "um2", predicted["network_capacitor_um2"],
-        None, "hand", RATIO, {"max": NETWORK_AREA})
-    add("area", "all", "feedback network xhigh-poly resistors", "um2",
+    add("area", "all", f"1 pF MIM load{counted}", "um2", predicted["load_area_um2"], None,
+        "hand", RATIO, {"max": LOAD_AREA})
+    add("area", "all", f"feedback network capacitors{counted}", "um2",
+        predicted["network_capacitor_um2"], None, "hand", RATIO, {"max": NETWORK_AREA})
+    add("area", "all", f"feedback network xhigh-poly resistors{counted}", "um2",
         predicted["network_resistor_um2"], None, "hand", RATIO)
     add("supply", "ff", "feedback divider current at the extreme output level", "uA",
         predicted["network_current_ua"], None, "hand", RATIO)

@@ -154,7 +154,8 @@ def czgen_rows(folder, paths, failures):
                                   hand["headroom_kit"][name] * 1e3,
                                   found[f"headroom_{name.lower()}_mv"], simulation, {"abs": 50.0},
                                   {"min": 0.0}))
-    rows.append(study.row("planned", "area", "all", "czgen devices and resistor", "um2",
+    rows.append(study.row("planned", "area", "all",
+                          "czgen devices and resistor, counted with instance counts", "um2",
                           predicted["area"], None, "hand", {"ratio": 1.5}, {"max": CZGEN_AREA}))
     return rows, predicted
 
@@ -263,8 +264,9 @@ def divider_rows(folder, paths):
     for form, name, entry, limit in (("planned", "shared VB", shared, SHARED_AREA),
                                      ("planned", "separate dividers", separate, SEPARATE_AREA),
                                      ("pass", "pass dividers and VBp", passing, SHARED_AREA)):
-        rows.append(study.row(form, "area", "all", f"{name}, ten dividers", "um2", entry["area"],
-                              None, "hand", {"ratio": 1.5}, {"max": limit}))
+        rows.append(study.row(form, "area", "all",
+                              f"{name}, ten dividers, counted with instance counts", "um2",
+                              entry["area"], None, "hand", {"ratio": 1.5}, {"max": limit}))
         rows.append(study.row(form, "area", "all", f"{name}, squares", "1", entry["squares"], None,
                               "hand", {"ratio": 1.5}))
     return rows, figures

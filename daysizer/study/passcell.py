@@ -493,8 +493,8 @@ def hand_rows(predicted):
                             RATIO, {"min": LINEARITY_LIMIT}))
         rows.append(row("offset", corner, "sigma of the servo's input offset", "mV",
                         point["servo_offset"] * 1e3, None, "hand", RATIO))
-    rows.append(row("area", "all", "nine rules from device areas", "um2", predicted["area"], None,
-                    "hand", RATIO, {"max": CELLS_AREA_LIMIT_UM2}))
+    rows.append(row("area", "all", "nine rules, counted with instance counts", "um2",
+                    predicted["area"], None, "hand", RATIO, {"max": CELLS_AREA_LIMIT_UM2}))
     return rows
 
 
