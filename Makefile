@@ -87,7 +87,7 @@ SIZED := $(foreach cell,pair min mult,build/sizing/$(cell).json build/sizing/$(c
          build/sizing/report.md
 
 # cells of the architecture study, sized after MULT from their own targets
-STUDY_CELLS := czgen dividers passcell amp_planned amp_pass amp_invert
+STUDY_CELLS := czgen dividers passcell amp_planned amp_pass amp_invert tap rule
 STUDY_SIZED := $(foreach cell,$(STUDY_CELLS),build/sizing/$(cell).json build/sizing/$(cell).study.json)
 SIZER_CODE  := $(wildcard daysizer/sizer/*.py) daysizer/gmid.py
 
@@ -109,6 +109,12 @@ build/sizing/amp_invert.json build/sizing/amp_invert.study.json &: sizing/amplif
 
 build/sizing/passcell.json build/sizing/passcell.study.json &: sizing/passcell.toml $(SURFACE) $(SIZER_CODE) $(TABLES) | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.sizer.passcell sizing/passcell.toml build/sizing
+
+build/sizing/tap.json build/sizing/tap.study.json &: sizing/tap.toml $(SIZER_CODE) $(TABLES) | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.sizer.taps sizing/tap.toml build/sizing
+
+build/sizing/rule.json build/sizing/rule.study.json &: sizing/rule.toml $(SURFACE) $(SIZER_CODE) $(TABLES) | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.sizer.rule sizing/rule.toml build/sizing
 
 # every prediction against the operating point of its netlist, at tt, ss and ff
 sizing-check: sizing netlist
@@ -146,6 +152,8 @@ study: sizing netlist benches
 	$(PYTHON) -m daysizer.study.dividers
 	$(PYTHON) -m daysizer.study.amplifier
 	$(PYTHON) -m daysizer.study.passcell
+	$(PYTHON) -m daysizer.study.tap
+	$(PYTHON) -m daysizer.study.rule
 	$(PYTHON) -m daysizer.study.report build/study/study.md
 
 # ----------------------------------------------------------------------------

@@ -23,6 +23,15 @@ CELLS = {
         "operating": ("conductance", "full_scale", "vr", "vcm", "alpha", "rlo", "rhi",
                       "tail_current", "output_current", "capacitor"),
     },
+    "rule": {
+        "groups": ("pass", "replica", "gate_cap", "cascode", "booster_tail", "booster_in", "booster_sink",
+                   "booster_cascode", "booster_load", "booster_cap", "floor", "bias_copy", "cascode_bias",
+                   "level", "level_sink", "level_bias", "level_cap", "floor_source", "floor_ndiode", "floor_ncopy", "floor_pdiode", "source",
+                   "bias_diode"),
+        "operating": ("conductance", "full_scale", "vr", "vcm", "alpha", "rlo", "rhi",
+                      "resistor_w", "gs_l", "rz_l", "gs_resistance", "booster_current", "bias_current",
+                      "floor_current"),
+    },
     "czgen": {
         "groups": ("nbias", "sink_tail", "sink_cascode", "tail", "leg", "amplifier", "zero"),
         "operating": ("ibias", "vx0", "tail_current", "cascode_bias", "amplifier_bias", "zero_w",
@@ -55,6 +64,13 @@ CELLS = {
         "operating": ("bias_current", "beta", "resistor_w", "cc_side", "rz_l", "step",
                       "node_resistance", "node_capacitance", "cells_capacitance", "vcm",
                       "swing", "load_capacitance", "load_resistance", "load_conductance"),
+    },
+    "tap": {
+        "groups": ("nbias", "pbias", "pair", "load", "driver", "tail", "source"),
+        "operating": ("bias_current", "alpha", "vcm", "vr", "load", "gate_load", "resistor_w",
+                      "tap_w", "unit_l", "units", "string_w", "cc_side", "rz_l", "cf_side",
+                      "string_vb_l", "string_rlo_l", "string_vcm_l", "string_rhi_l",
+                      "string_vp_l", "string_top_l"),
     },
 }
 

@@ -456,3 +456,101 @@ the block is drawn. Each names the check that covers it, which
      - medium
      - A buffered Vcm and a tail with a lower VDSAT.
      - ``pass_cell`` at ss and ss_cold, ``dividers_dc``.
+
+
+6 Findings between the parts
+============================
+
+The second round of the plan (DEFUZZ architecture, section 12.2) read the
+chosen form as a whole block and found the faults below, which lie between
+the parts that the study measured on ideal stand-ins. The rule cell, its
+tap stages and the one reference of the DEFUZZ rule cell note answer them.
+Each row names the check that covers it; ``make study`` runs the checks
+``tap`` and ``rule`` in CI. The block itself, with its readout, is not
+assembled yet, so every row of the block's own benches stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covering test or run, and where it stands
+   * - 23
+     - The + tap of each rule was a divider tap of about 212 kOhm in series
+       with a 50 kOhm pass device; with the real tap the worst surface error
+       of the sized rules went from 2.8 mV to 45 mV at tt, and to 65 mV
+       with it on both sides.
+     - high
+     - Both taps of a rule come from a tap stage: y+ from a divider into a
+       unity follower, y- from an inverting stage, each a level amplifier
+       in closed loop. Their output resistance is 48 Ohm to 89 Ohm, equal
+       on both sides within 7% (``tap_rout``).
+     - ``rule_network``: nine rules on their real tap stages at the 121
+       points, worst error 12.3 mV at tt, 8.1 mV at ss and 18.9 mV at ff.
+       The block's surface bench is not built yet.
+   * - 24
+     - A wider internal swing would lower the gain of 5 after the nodes,
+       but the rules' surface error grows about as the square of the swing.
+     - high
+     - ALPHA stays at 0.1, so every stage after the nodes is budgeted at 5
+       times its offset. The tap stages read 11 mV to 13 mV of 3 sigma on
+       y+ - y- at their outputs over 40 samples (``tap_offset``).
+     - ``rule_network`` at ff; the offset bench of the block is not built
+       yet.
+   * - 25
+     - The zero of ``out`` rested on VBp, Vcm and the feedback reference
+       made apart: -134 mV at 1.62 V, and about 84 mV a volt of any
+       consequent.
+     - high
+     - Every level is a tap of one string, and the readout's loop closes
+       through a copy of the tap stage, so the centre, ALPHA and the string
+       cancel at ``out``. The network bench maps s+ - s- back through two
+       such copies.
+     - ``rule_network`` at tt, ss and ff (1.62 V and 1.98 V at ss and ff).
+       The block DC at 1.62 V and 1.98 V with the R2 cases and a swept idle
+       consequent needs the readout and is not built yet.
+   * - 26
+     - The feedback divider's reference was a 10 kOhm and 2 pF stand-in that
+       took 21% of every output step.
+     - high
+     - No feedback divider: the loop of finding 25 closes through a tap
+       stage, whose input is a gate and a 1 MOhm chain.
+     - Not built yet; the readout comes with the block.
+   * - 27
+     - The 0.92/4 um pass devices kicked about 12 fC into the 212 kOhm tap
+       at turn-on, 40 mV differential for 70 ns to 90 ns.
+     - high
+     - Low-impedance taps on both sides and 0.43/0.5 um pass devices, about
+       a seventeenth of the gate charge. The tap stage's response to the
+       rule's load step now dominates: y9+ moves by 36 mV to 38 mV and is back
+       within 0.1 mV in 283 ns to 349 ns, and F settles in 66 ns to 74 ns (66 ns to 126 ns with
+       the gate driven by an ideal ramp).
+     - ``rule_kick`` at tt, ss and ff, with the servo and with a ramped
+       gate; ``tap_kick`` with ideal charge pulses. The block's settle
+       bench is not built yet.
+   * - 28
+     - The pass sizer counted each servo group once and bare W x L, unlike
+       the amplifiers.
+     - high
+     - One roll-up with instance counts for every sized cell
+       (``area_rollup`` of the sizer); the nine rule cells and their bias
+       count 4,308 um2 on it.
+     - ``tests/test_area.py`` holds the roll-up and every template's
+       instance counts; the drawn area replaces it once the layout exists.
+   * - 29
+     - The servo of 1.5 uA a rule was the unstable one, and a single-pole
+       servo with a separate standing source and sink left 8% to 15% of
+       conductance error at a ninth.
+     - high
+     - The single-pole servo of the rule cell note: the gate integrates the
+       activation against the replica current, with no standing current.
+       1.94 uA a rule, servo margins 66 deg to 83 deg, conductance within 3% of the
+       activation at a ninth and at full scale, idle floor 0.03% to 0.08% of full
+       scale.
+     - ``rule_loop``, ``rule_op`` (40 samples) and ``rule_settle`` at tt,
+       ss and ff. The settling misses 60 ns at ss (section 7 of the rule
+       cell note), and the 40-sample conductance sigma is 49% to 63% at full scale and 73% to 104% at a ninth, from the booster's offset.

@@ -476,7 +476,15 @@ figures in the DEFUZZ architecture study note.
        and the inverting stage of the pass form
    * - ``daysizer.sizer.passcell``
      - ``sizing/passcell.toml``
-     - one rule of the pass-conductance form, with its servo
+     - one rule of the pass-conductance form as the study chose it, with
+       its two-stage servo
+   * - ``daysizer.sizer.taps``
+     - ``sizing/tap.toml``
+     - the level amplifier, the tap stage of a rule and the reference
+   * - ``daysizer.sizer.rule``
+     - ``sizing/rule.toml``
+     - the rule cell with its single-pole servo and the servo bias, which
+       the DEFUZZ rule cell note describes
 
 The amplifier module holds each loop gain as its DC gain and two lists of
 corner frequencies, one factor (1 + s/corner) each, so that the AC sweep of

@@ -15,9 +15,9 @@ LISTED = Path(__file__).resolve().parent / "misses.toml"
 
 FORMS = ("planned", "pass")
 ROWS = ("injection", "offset", "spread", "supply", "settling", "surface", "area", "headroom",
-        "gain", "loop")
+        "gain", "loop", "transfer", "resistance", "drive")
 CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot", "all")
-UNITS = ("mV", "nA", "uA", "ns", "dB", "deg", "MHz", "um2", "%", "V", "1")
+UNITS = ("mV", "nA", "uA", "ns", "dB", "deg", "MHz", "um2", "%", "V", "1", "ohm")
 
 
 class StudyError(Exception):

@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 from daysizer import study
+from daysizer.sizer import common
 
-CHECKS = ("planned", "mult_mc", "amplifier", "dividers", "passcell")
+CHECKS = ("planned", "mult_mc", "amplifier", "dividers", "passcell", "tap", "rule")
 CORNER_ORDER = ("tt", "ss", "ff", "ss_cold", "ff_hot", "all")
 
 
@@ -55,7 +56,12 @@ def render(rows):
              "Written by daysizer.study.report from the study checks in build/study. Each cell",
              "holds the prediction and, after the slash, the checking simulation (hand where no",
              "simulation checks it). The margin is the worst over the corners, of the simulated",
-             "figure where there is one; a negative margin misses the limit.", ""]
+             "figure where there is one; a negative margin misses the limit.", "",
+             "Areas are counted from the sizing files with the instance counts of each template,",
+             f"a device as W x (L + {common.STRIPS:g} um) and a resistor as "
+             f"(W + {common.RES_SPACE:g} um) x (L + {common.RES_HEADS:g} um), both times the",
+             f"layout factor of {common.LAYOUT_FACTOR:g}, and a MIM plate as "
+             f"(side + {common.MIM_EDGE:g} um)^2, until the drawn area replaces them.", ""]
     lines_by_figure = matrix(rows)
     for form in study.FORMS:
         lines += [f"## {form} form", ""]

@@ -1,0 +1,4 @@
+# deliberately garbled rule targets: a key without a value
+[rule]
+corner      = "ss"
+conductance =

@@ -37,10 +37,12 @@ point of the same netlist at tt, ss and ff and writes the ratios to
 `build/sizing/check.md`.
 
 `make test` also runs `make study`, the checking simulations of the DEFUZZ
-architecture study note in `doc/`. The study sizes CZGEN, the dividers, the
-output amplifier and the rule of the pass-conductance form from their own
-targets in `sizing/`, runs each check's benches at tt, ss and ff and at the
-crossings, and fails when a simulation misses its prediction and the miss is
+architecture study note in `doc/`, and the checks of the rule cell, its tap
+stages and the reference (DEFUZZ rule cell note in `doc/`). The study sizes
+CZGEN, the dividers, the output amplifier, the rule of the
+pass-conductance form, the tap stages with the reference and the rule cell
+from their own targets in `sizing/`, runs each check's benches at tt, ss and
+ff and, where it is cheap, at the crossings, and fails when a simulation misses its prediction and the miss is
 not listed with its reason in `daysizer/study/misses.toml`. It writes the
 tables of `build/study/study.md`.
 
