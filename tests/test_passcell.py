@@ -43,6 +43,7 @@ def linear_network(targets):
     network = object.__new__(sizer.Network)
     network.rule = targets["rule"]
     network.channel = LinearChannel()
+    network.replica = network.channel
     network.low = targets["rule"]["vcm"] - targets["rule"]["vr"] / 2
     network.high = targets["rule"]["vcm"] + targets["rule"]["vr"] / 2
     network.full_scale = 1.0
