@@ -100,6 +100,12 @@ def test_levels_agree_with_the_rule():
     assert level_differences(TARGETS, RULE_TARGETS) == {}
 
 
+def test_pass_conductance_is_the_rule_s():
+    rule = tomllib.loads(RULE_TARGETS.read_text())["rule"]
+    assert sizer.PASS_CONDUCTANCE == pytest.approx(rule["conductance"])
+    assert sizer.pass_conductance(1.62) == pytest.approx(rule["conductance"] / 0.9)
+
+
 @pytest.mark.parametrize("old, new", (("vr             = 0.040", "vr             = 0.050"),
                                       ("vr             = 0.040", "vr             = 0.030"),
                                       ("vcm            = 0.30", "vcm            = 0.29"),
@@ -160,7 +166,7 @@ def test_output_resistance_by_hand(sized):
     assert 20 * math.log10(first * second) == pytest.approx(point["gain_db"], abs=1e-9)
     # the tap_rout bench read 65.5 ohm for yp at tt; a factor of 2 fails
     assert 65.5 / 2 < hand < 65.5 * 2
-    assert point["rout_plus_pct"] == pytest.approx(hand * 20e-6 * 100)
+    assert point["rout_plus_pct"] == pytest.approx(hand * 25e-6 * 100)
 
 
 @pytest.fixture(scope="module")

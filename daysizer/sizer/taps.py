@@ -35,9 +35,13 @@ LEVELS = ("vb", "rlo", "vcm", "rhi", "vp")
 NOMINAL_VDD = 1.8
 CONSEQUENTS = (0.4, 0.9, 1.4)
 
-# full-scale conductance of a pass device, against which a tap's output
-# resistance is read
-PASS_CONDUCTANCE = 20e-6
+# full-scale conductance of a pass device at 1.8 V, the rule's, against which
+# a tap's output resistance is read; it scales as 1/VDD, with vr
+PASS_CONDUCTANCE = 25e-6
+
+
+def pass_conductance(vdd):
+    return PASS_CONDUCTANCE * NOMINAL_VDD / vdd
 
 # charge kicks into a tap output, each a current pulse of this width
 KICKS = (2e-15, 12e-15)
@@ -568,8 +572,8 @@ def predict(tables, sized, matching):
             "loops": {name: {"dc_db": entry["dc_db"], "unity_mhz": entry["unity"] / 1e6,
                              "margin_deg": entry["margin"]} for name, entry in loops.items()},
             "rout_plus_ohm": rout_plus, "rout_minus_ohm": rout_minus,
-            "rout_plus_pct": rout_plus * PASS_CONDUCTANCE * 100,
-            "rout_minus_pct": rout_minus * PASS_CONDUCTANCE * 100,
+            "rout_plus_pct": rout_plus * pass_conductance(vdd) * 100,
+            "rout_minus_pct": rout_minus * pass_conductance(vdd) * 100,
             "rout_ratio": rout_minus / rout_plus,
             "offset_input_mv": sigma * 1e3, "offset_plus_mv": plus_sigma * 1e3,
             "offset_minus_mv": minus_sigma * 1e3,

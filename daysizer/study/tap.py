@@ -13,8 +13,8 @@ import jinja2
 
 from daysizer import cells, netlist, sizing, spice, study
 from daysizer.sizer.amplifier import mim_side
-from daysizer.sizer.taps import (DRIVE, DRIVE_LEVELS, KICK_WIDTH, KICKS, LEVELS, PASS_CONDUCTANCE,
-                                RECOVERY_BAND, USES)
+from daysizer.sizer.taps import (DRIVE, DRIVE_LEVELS, KICK_WIDTH, KICKS, LEVELS, RECOVERY_BAND,
+                                 USES, pass_conductance)
 from daysizer.study import read_json, sigma
 
 NAME  = "tap"
@@ -221,8 +221,9 @@ def rout_rows(point, corner, found):
         predicted = point[f"rout_{side}_ohm"]
         rows.append(row("resistance", corner, f"output resistance of {label}, largest over "
                         "y = 0.4, 0.9 and 1.4 V", "ohm", predicted, value, "tap_rout", RATIO))
-        rows.append(row("resistance", corner, f"Rout x 20 uS of {label}", "%",
-                        predicted * PASS_CONDUCTANCE * 100, value * PASS_CONDUCTANCE * 100,
+        conductance = pass_conductance(point["vdd"])
+        rows.append(row("resistance", corner, f"Rout x full-scale conductance of {label}", "%",
+                        predicted * conductance * 100, value * conductance * 100,
                         "tap_rout", RATIO, {"max": ROUT_LIMIT_PCT}))
     rows.append(row("resistance", corner, "output resistance of ym over that of yp", "1",
                     point["rout_ratio"], worst["minus"] / worst["plus"], "tap_rout",
