@@ -82,11 +82,12 @@ def test_unknown_section_refused(tmp_path):
 
 def test_mirror_currents_by_hand():
     flows = sizer.currents(sizer.read_targets(TARGETS))
-    # 2 uA into the 4/4 diode; the tail is 2/4, the floor chain 1/8 then
-    # (0.42/8)/(4/1) then (0.42/8)/(8/1)
+    # 2 uA into the 4/4 diode; the tail and each sink leg are 2/4, the floor
+    # leg 1/8
     assert flows["booster_tail"] == pytest.approx(1.0e-6)
     assert flows["booster"] == pytest.approx(2.0e-6)
-    assert flows["floor"] == pytest.approx(2e-6 / 8 * (0.42 / 8 / 4) * (0.42 / 8 / 8))
+    assert flows["floor_leg"] == pytest.approx(0.25e-6)
+    assert flows["bias_legs"] == pytest.approx(2.25e-6)
 
 
 def test_sinks_below_half_the_tail_refused():

@@ -23,7 +23,8 @@ SECTIONS = {
 }
 GROUPS = ("pass", "replica", "gate_cap", "cascode", "booster_tail", "booster_in", "booster_sink",
           "booster_cascode", "booster_load", "booster_cap", "floor", "bias_copy", "cascode_bias",
-          "level", "level_sink", "level_bias", "level_cap", "floor_source", "floor_ndiode", "floor_ncopy", "floor_pdiode", "source", "bias_diode")
+          "level", "level_sink", "level_bias", "level_cap", "floor_source", "floor_ndiode",
+          "floor_ncopy", "floor_pdiode", "source", "bias_diode")
 
 # instances as the template draws them: one rule, and the servo bias once a block
 RULE_INSTANCES = {"pass": 2, "replica": 1, "gate_cap": 1, "cascode": 1, "booster_tail": 1, "booster_in": 2,
@@ -85,21 +86,18 @@ def ratio(copy, diode):
 
 
 def currents(targets):
-    """Booster, bias-leg and floor currents from the vbp leg by W/L ratio."""
+    """Booster and bias-leg currents from the vbp leg by W/L ratio."""
     devices = targets["devices"]
     bias = targets["servo"]["bias_current"]
     tail = bias * ratio(devices["booster_tail"], devices["bias_diode"])
-    leg = bias * ratio(devices["bias_copy"], devices["bias_diode"])
-    sink = leg * ratio(devices["booster_sink"], devices["booster_sink"])
+    # the sinks repeat the diode of their own leg
+    sink = bias * ratio(devices["bias_copy"], devices["bias_diode"])
     floor_leg = bias * ratio(devices["floor_source"], devices["bias_diode"])
-    middle = floor_leg * ratio(devices["floor_ncopy"], devices["floor_ndiode"])
-    floor = middle * ratio(devices["floor"], devices["floor_pdiode"])
     if sink <= tail / 2:
         raise SizerError("rule: the booster's sinks must carry more than half its tail")
     # a rule draws the tail and the two load branches; the sinks return both
     return {"booster_tail": tail, "booster_sink": sink, "booster": tail + 2 * (sink - tail / 2),
-            "bias_legs": 2 * leg + floor_leg, "floor_leg": floor_leg, "floor_middle": middle,
-            "floor": floor}
+            "bias_legs": 2 * sink + floor_leg, "floor_leg": floor_leg}
 
 
 def floor_current(tables, point, devices, bias_current):
@@ -182,6 +180,7 @@ def drain_node(tables, point, devices, rule, current):
     vdd = POINTS[point][1]
     rhi = rule["vcm"] + rule["vr"] / 2
     cascode = bias(nfet, devices["cascode"], current, vsb=rhi)
+    # the booster's input near its balance: 0.6 V of VSG, its drain at the fold
     booster = gate_load(pfet, devices["booster_in"], 0.6, vdd - 1.0 - 0.4, 0.0)
     capacitance = booster + drain_capacitance(nfet, devices["pass"], 0.5, rule["vr"], rule["vcm"]) \
         + gate_load(nfet, devices["cascode"], cascode["vgs"], 0.3, rhi) / 2
@@ -197,7 +196,7 @@ def servo(tables, point, devices, rule, network, floor, gs):
 
     The gate integrates the activation against the replica current; the loop's
     second pole is the replica drain, held by the cascode and the resistor to
-    rhi. The booster is left out, so the margin is a lower estimate.
+    rhi. The booster's own loop is left out, so the margin is an upper estimate.
     """
     full_scale = rule["full_scale"]
     slope_voltage = SLOPE * thermal(point)
@@ -274,6 +273,7 @@ def size_rule(targets, tables, points, matching):
     rule, servo_targets = targets["rule"], targets["servo"]
     devices = {name: dict(targets["devices"][name]) for name in GROUPS}
     flows = currents(targets)
+    floor = floor_current(tables, rule["corner"], devices, servo_targets["bias_current"])
     width = servo_targets["resistor_w"]
     gs_l = round(length_for(width, servo_targets["gs_resistance"]), 2)
     rz_l = round(length_for(width, servo_targets["zero_resistance"]), 2)
@@ -285,7 +285,7 @@ def size_rule(targets, tables, points, matching):
                  "resistor_w": width, "gs_l": gs_l, "rz_l": rz_l,
                  "gs_resistance": servo_targets["gs_resistance"],
                  "booster_current": flows["booster"],
-                 "bias_current": servo_targets["bias_current"], "floor_current": flows["floor"]}
+                 "bias_current": servo_targets["bias_current"], "floor_current": floor}
     operating = {key: float(f"{value:.6g}") for key, value in operating.items()}
 
     study = {"currents": flows, "points": {}}
