@@ -27,9 +27,9 @@ GROUPS = ("pass", "replica", "gate_cap", "cascode", "booster_tail", "booster_in"
           "floor_ncopy", "floor_pdiode", "source", "bias_diode")
 
 # instances as the template draws them: one rule, and the servo bias once a block
-RULE_INSTANCES = {"pass": 2, "replica": 1, "gate_cap": 1, "cascode": 1, "booster_tail": 1, "booster_in": 2,
-                  "booster_sink": 2, "booster_cascode": 2, "booster_load": 2, "booster_cap": 1,
-                  "floor": 1}
+RULE_INSTANCES = {"pass": 2, "replica": 1, "gate_cap": 1, "cascode": 1, "booster_tail": 1,
+                  "booster_in": 2, "booster_sink": 2, "booster_cascode": 2, "booster_load": 2,
+                  "booster_cap": 1, "floor": 1}
 BIAS_INSTANCES = {"bias_copy": 2, "booster_sink": 1, "cascode_bias": 1, "level": 2,
                   "level_sink": 2, "level_bias": 2, "level_cap": 2, "floor_source": 1,
                   "floor_ndiode": 1, "floor_ncopy": 1, "floor_pdiode": 1}
