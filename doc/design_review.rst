@@ -466,7 +466,8 @@ chosen form as a whole block and found the faults below, which lie between
 the parts that the study measured on ideal stand-ins. The rule cell, its
 tap stages and the one reference of the DEFUZZ rule cell note answer them.
 Each row names the check that covers it; ``make study`` runs the checks
-``tap`` and ``rule`` in CI. The block itself, with its readout, is not
+``tap`` and ``rule`` in CI, and the figures are those of ``.ci/run`` on a
+clean clone of d3d1a3c. The block itself, with its readout, is not
 assembled yet, so every row of the block's own benches stands in
 ``signoff/pending``.
 

@@ -112,9 +112,9 @@ threshold.
 =========
 
 The table below gives the rule's figures against the targets of the
-rule-cell issue, from the ``make study`` run named in the closing note of
-that issue, with the activation from a copy of the min cell's output device
-at the rule's full scale. The targets are those of the rule-cell issue; the
+rule-cell issue, from ``make study`` in ``.ci/run`` on a clean clone of
+d3d1a3c, with the activation from a copy of the min cell's output device at
+the rule's full scale. The targets are those of the rule-cell issue; the
 settling target is at ss.
 
 .. list-table::
@@ -203,7 +203,7 @@ stages, the reference and the servo bias, and steps through the 121 points
 of the chip-test surface in one transient, 1 us a point. s+ - s- is read by
 an ideal difference and mapped back through two copies of the tap stage at
 0.4 V and 1.4 V. The worst errors over the 121 points are below, with the table model of the
-sizer beside them.
+sizer beside them (the same run).
 
 .. list-table::
    :header-rows: 1
