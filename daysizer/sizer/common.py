@@ -326,7 +326,10 @@ def section_table(data, name, keys, path):
 
 
 def read_sections(data, sections, path, others=("devices",)):
-    """The named sections of a targets file, a number for every key but corner."""
+    """The named sections of a targets file, a number for every key but corner.
+
+    A devices table inside a section is left to the caller.
+    """
     unknown = set(data) - set(sections) - set(others)
     if unknown:
         raise SizerError(f"{Path(path).name}: unknown sections {sorted(unknown)}")
@@ -334,7 +337,7 @@ def read_sections(data, sections, path, others=("devices",)):
     for section, keys in sections.items():
         table, where = section_table(data, section, keys, path)
         targets[section] = {key: _value(table, key, where, str if key == "corner" else float)
-                            for key in sorted(keys)}
+                            for key in sorted(set(keys) - {"devices"})}
     return targets
 
 

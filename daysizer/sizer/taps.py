@@ -16,9 +16,9 @@ from daysizer.sizer import dividers
 from daysizer.sizer.amplifier import (OVERLAP, at_current, mim_cap, mim_side, mirror_current,
                                       resistance, resistor_length, state)
 from daysizer.sizer.common import (CI_CORNERS, POINTS, Predictions, SizerError, Tables, _group,
-                                   _value, check_finger, finger, settle, size_group,
-                                   write_predictions, write_sizing)
-from daysizer.sizer.common import MODELS, command, kit_matching, read_toml, section_table
+                                   check_finger, finger, settle, size_group, write_predictions,
+                                   write_sizing)
+from daysizer.sizer.common import MODELS, command, kit_matching, read_sections, read_toml
 from daysizer.sizer.passcell import threshold_sigma
 
 SECTIONS = {
@@ -63,16 +63,7 @@ USES = ("follower", "inverting", "booster")
 def read_targets(path):
     path = Path(path)
     data = read_toml(path)
-    unknown = set(data) - set(SECTIONS)
-    if unknown:
-        raise SizerError(f"{path.name}: unknown sections {sorted(unknown)}")
-    targets = {}
-    for section, keys in SECTIONS.items():
-        table, where = section_table(data, section, keys, path)
-        entry = {}
-        for key in sorted(keys - {"devices"}):
-            entry[key] = _value(table, key, where, str if key == "corner" else float)
-        targets[section] = entry
+    targets = read_sections(data, SECTIONS, path, others=())
     amplifier = targets["amplifier"]
     where = f"{path.name}: [amplifier]"
     if amplifier["corner"] not in POINTS:
