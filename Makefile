@@ -17,6 +17,14 @@ TABLE_NAMES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach process,tt ss ff,\
 TABLES      := $(TABLE_NAMES:%=build/gmid/%.npz)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+# the assembled DEFUZZ schematic, its first guess of every node and its benches
+BLOCK_PARTS  := tap rule readout
+BLOCK        := build/netlist/defuzz.spice
+NODESETS     := build/benches/defuzz_nodesets.inc
+NODESETS_ONE := build/benches/defuzz_nodesets_one.inc
+BLOCK_BENCHES := surface surface_supply settle offset offset_one readout_gain
+BLOCK_DECKS  := $(BLOCK_BENCHES:%=build/benches/defuzz_%.sp)
 SURFACE  := tests/cases/surface_points.csv
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 DECKS    := $(BENCHES:%=build/benches/%.sp)
@@ -87,7 +95,7 @@ SIZED := $(foreach cell,pair min mult,build/sizing/$(cell).json build/sizing/$(c
          build/sizing/report.md
 
 # cells of the architecture study, sized after MULT from their own targets
-STUDY_CELLS := czgen dividers passcell amp_planned amp_pass amp_invert tap rule
+STUDY_CELLS := czgen dividers passcell amp_planned amp_pass amp_invert tap rule readout
 STUDY_SIZED := $(foreach cell,$(STUDY_CELLS),build/sizing/$(cell).json build/sizing/$(cell).study.json)
 SIZER_CODE  := $(wildcard daysizer/sizer/*.py) daysizer/gmid.py
 
@@ -116,6 +124,9 @@ build/sizing/tap.json build/sizing/tap.study.json &: sizing/tap.toml $(SIZER_COD
 build/sizing/rule.json build/sizing/rule.study.json &: sizing/rule.toml $(SURFACE) $(SIZER_CODE) $(TABLES) | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.sizer.rule sizing/rule.toml build/sizing
 
+build/sizing/readout.json build/sizing/readout.study.json &: sizing/readout.toml $(SIZER_CODE) $(TABLES) | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.sizer.readout sizing/readout.toml build/sizing
+
 # every prediction against the operating point of its netlist, at tt, ss and ff
 sizing-check: sizing netlist
 	$(PYTHON) -m daysizer.opcheck build/sizing/check.md
@@ -124,9 +135,9 @@ sizing-check: sizing netlist
 # Netlists, benches and layouts
 # ----------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(BLOCK)
 
-benches: $(DECKS)
+benches: $(DECKS) $(BLOCK_DECKS)
 
 layout: $(LAYOUTS)
 
@@ -135,6 +146,25 @@ build/netlist/%.spice: templates/%.spice.j2 build/sizing/%.json daysizer/netlist
 
 build/benches/%.sp: benches/%.sp.j2 benches/_mult_common.j2 build/sizing/mult.json daysizer/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.netlist mult build/sizing/mult.json $@ --bench $*
+
+$(BLOCK): templates/defuzz.spice.j2 $(BLOCK_PARTS:%=templates/%.spice.j2) \
+          $(BLOCK_PARTS:%=build/sizing/%.json) daysizer/block.py daysizer/netlist.py daysizer/cells.py | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.block netlist $@
+
+$(NODESETS): $(BLOCK) daysizer/block.py | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.block nodesets $(BLOCK) $@
+
+$(NODESETS_ONE): $(BLOCK) daysizer/block.py | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.block nodesets $(BLOCK) $@ --guess one
+
+# case R1 starts from its own state, every other bench from the offset state
+build/benches/defuzz_offset_one.sp: NODESET_FILE = $(NODESETS_ONE)
+build/benches/defuzz_offset_one.sp: $(NODESETS_ONE)
+build/benches/defuzz_%.sp: NODESET_FILE ?= $(NODESETS)
+
+build/benches/defuzz_%.sp: benches/defuzz_%.sp.j2 benches/_defuzz_common.j2 $(NODESETS) \
+                           $(SURFACE) daysizer/block.py | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.block bench $* $(NODESET_FILE) $@
 
 build/gds/%.gds: build/sizing/%.json $(wildcard daysizer/layout/*.py) daysizer/sizing.py daysizer/cells.py | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.layout $* build/sizing/$*.json $@

@@ -66,8 +66,14 @@ CELLS = {
                       "node_resistance", "node_capacitance", "cells_capacitance", "vcm",
                       "swing", "load_capacitance", "load_resistance", "load_conductance"),
     },
+    "readout": {
+        "groups": ("pbias", "nbias", "pdiode", "pair", "load", "tail", "source", "driver"),
+        "operating": ("bias_current", "alpha", "vcm", "load", "resistor_w", "cc_side", "rz_l",
+                      "load_side", "gain_level"),
+    },
     "tap": {
-        "groups": ("nbias", "pbias", "pair", "load", "driver", "tail", "source"),
+        "groups": ("nbias", "pbias", "pair", "load", "driver", "tail", "source", "fb_tail",
+                   "fb_load"),
         "operating": ("bias_current", "alpha", "vcm", "vr", "load", "gate_load", "resistor_w",
                       "tap_w", "unit_l", "units", "string_w", "cc_side", "rz_l", "cf_side",
                       "string_vb_l", "string_rlo_l", "string_vcm_l", "string_rhi_l",

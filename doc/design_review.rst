@@ -288,7 +288,9 @@ pending rows of those benches stand until they are built.
      - The offset bench adds a 40-sample run with c5 alone at full scale as a
        project row, and the datasheet scales the offset with how the
        activation is distributed, not only with its sum.
-     - Not built yet (offset bench, pending defuzz:spec:offset).
+     - The deck ``offset_one`` is built but not in ``signoff``: some draws
+       overflow the xhigh-poly model (DEFUZZ assembled schematic note,
+       section 7), so the case stands open.
    * - R2
      - A netlist writer that swaps c6 with c8 (or c3 with c7) passes LVS and
        every planned bench, because those consequents are equal on the
@@ -296,7 +298,8 @@ pending rows of those benches stand until they are built.
      - high
      - Nine DC cases: for each i, c_i at full scale with y_i = 1.4 V, every
        other activation at cz and every other consequent at 0.4 V.
-     - Not built yet (surface bench, pending defuzz:spec:surface_error).
+     - Built: the ``surface`` bench, stretch row ``surface_r2``, and
+       ``surface_supply`` at 1.62 V and 1.98 V.
    * - R3
      - The settle bench leaves cell 1 at the bottom of the window, where the
        conductance is highest, so it measures only the faster polarity.
@@ -304,7 +307,7 @@ pending rows of those benches stand until they are built.
      - The settle bench also runs the mirrored sequence (c9 held at full
        scale with y9 = 1.4 V, c1 stepping with y1 = 0.4 V), and the largest
        of the four edges is judged.
-     - Not built yet (settle bench, pending defuzz:spec:settling).
+     - Built: the ``settle`` bench judges all four edges.
 
 4 Found by the sizer
 ====================
@@ -512,15 +515,17 @@ assembled yet, so every row of the block's own benches stands in
        cancel at ``out``. The network bench maps s+ - s- back through two
        such copies.
      - ``rule_network`` at tt, ss and ff (1.62 V and 1.98 V at ss and ff).
-       The block DC at 1.62 V and 1.98 V with the R2 cases and a swept idle
-       consequent needs the readout and is not built yet.
+       The block at 1.62 V and 1.98 V with the R2 cases
+       (``surface_supply``) and rule 1 idle with y1 swept (``surface``,
+       stretch row ``surface_idle_consequent``) run in ``signoff``.
    * - 26
      - The feedback divider's reference was a 10 kOhm and 2 pF stand-in that
        took 21% of every output step.
      - high
      - No feedback divider: the loop of finding 25 closes through a tap
        stage, whose input is a gate and a 1 MOhm chain.
-     - Not built yet; the readout comes with the block.
+     - The block's ``settle`` bench; section 7 gives what the copy of the
+       tap stage does inside the readout's loop.
    * - 27
      - The 0.92/4 um pass devices kicked about 12 fC into the 212 kOhm tap
        at turn-on, 40 mV differential for 70 ns to 90 ns.
@@ -555,3 +560,53 @@ assembled yet, so every row of the block's own benches stands in
      - ``rule_loop``, ``rule_op`` (40 samples) and ``rule_settle`` at tt,
        ss and ff. The settling misses 60 ns at ss (section 7 of the rule
        cell note), and the 40-sample conductance sigma is 49% to 63% at full scale and 73% to 104% at a ninth, from the booster's offset.
+
+
+7 Found in the assembled block
+==============================
+
+Assembling DEFUZZ with the readout found the faults below. The figures are
+those of the DEFUZZ assembled schematic note, section 5, and of the hand
+runs that its section 6 names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covering test or run, and where it stands
+   * - 30
+     - The copy of the tap stage inside the readout's loop lags ``out`` by
+       about 40 ns at ss, its level amplifiers' closed-loop poles at 5 MHz
+       to 7 MHz. With the readout crossing at 5 MHz, ``out`` rang for more
+       than 1.3 us after every activation step.
+     - high
+     - The copy's first stage runs at four times the tail current, and the
+       readout crosses at 3 MHz with a zero resistor of 6 / gm of its
+       driver.
+     - The block's ``settle`` bench. The settling row is still missed
+       (DEFUZZ note, section 6).
+   * - 31
+     - An operating point of the block under mismatch, or in a state far from
+       the first guess, falls to gmin stepping, which overflows the voltage
+       coefficient of the xhigh-poly resistors in the tap stages. ngspice
+       prints an error, and ``signoff`` voids the run (11 of 120 offset
+       runs, all at ff, and the R2 cases at 1.62 V from the corner's guess).
+     - high
+     - Every deck starts from the block's operating point at the corner it
+       runs at (tt, ss or ff, found when the decks are written). The spread
+       is reached by a DC sweep from the offset state, and the R2 cases at
+       the supply's ends by one transient. Case R1 still voids some draws.
+     - ``offset`` and ``offset_one`` at tt, ss and ff with 40 samples each,
+       and ``surface_supply``; ``tests/test_block.py`` holds the guesses.
+   * - 32
+     - The readout's output source, a mirror of the tap stage's bias finger,
+       leaves saturation with ``out`` at 1.4 V and 1.62 V; the readout's gain
+       there was 57 dB against 70 dB.
+     - medium
+     - The output source mirrors a weak-inversion diode of its own with wide
+       fingers, fed by a copy of the ibias diode.
+     - ``readout_gain`` at ss, stretch row ``readout_gain``.

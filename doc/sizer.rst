@@ -485,6 +485,11 @@ figures in the DEFUZZ architecture study note.
      - ``sizing/rule.toml``
      - the rule cell with its single-pole servo and the servo bias, which
        the DEFUZZ rule cell note describes
+   * - ``daysizer.sizer.readout``
+     - ``sizing/readout.toml``
+     - the readout of the assembled DEFUZZ, a difference amplifier with
+       two PMOS pairs, from its loop crossing, its driver's gate voltage and
+       its own output bias
 
 The amplifier module holds each loop gain as its DC gain and two lists of
 corner frequencies, one factor (1 + s/corner) each, so that the AC sweep of

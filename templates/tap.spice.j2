@@ -57,6 +57,51 @@ XAM vp nm ym vbp vdd vss tapamp
 .ends tap
 
 * ----------------------------------------------------------------------------
+* The same level amplifier with its first stage at readout_scale times the
+* tail current, for the copy of the tap stage inside the readout's loop
+* ----------------------------------------------------------------------------
+
+.subckt tapampf inp inn out vbp vdd vss
+
+* pair in its own well on the common source
+{{ mos("MT",  d.fb_tail, "src", "vbp", "vdd", "vdd") }}
+{{ mos("MP1", d.pair, "da",  "inn", "src", "src") }}
+{{ mos("MP2", d.pair, "o1",  "inp", "src", "src") }}
+{{ mos("ML1", d.fb_load, "da",  "da",  "vss", "vss") }}
+{{ mos("ML2", d.fb_load, "o1",  "da",  "vss", "vss") }}
+
+* output stage
+{{ mos("MD", d.driver, "out", "o1",  "vss", "vss") }}
+{{ mos("MS", d.source, "out", "vbp", "vdd", "vdd") }}
+
+* Miller compensation with its zero resistor
+XCC o1 oz sky130_fd_pr__cap_mim_m3_1 W={{ o.cc_side }} L={{ o.cc_side }}
+{{ resistor("RZ", "oz", "out", o.resistor_w, o.rz_l) }}
+
+.ends tapampf
+
+* ----------------------------------------------------------------------------
+* Copy of the tap stage in the readout's loop: the same divider, inverting
+* stage and levels, on the faster level amplifier
+* ----------------------------------------------------------------------------
+
+.subckt tapf y yp ym vb vp vbp vdd vss
+
+* divider into the follower of yp
+{{- chain("RA", "y", "tp", o.units - 1) }}
+{{- chain("RB", "tp", "vb", 1) }}
+XAP tp yp yp vbp vdd vss tapampf
+
+* inverting stage of ym; the capacitor across R2 keeps the inverting input's
+* own capacitance from adding a pole to the loop
+{{- chain("RIN", "y", "nm", o.units) }}
+{{- chain("RFB", "nm", "ym", 1) }}
+XCF nm ym sky130_fd_pr__cap_mim_m3_1 W={{ o.cf_side }} L={{ o.cf_side }}
+XAM vp nm ym vbp vdd vss tapampf
+
+.ends tapf
+
+* ----------------------------------------------------------------------------
 * Reference: string, followers of vb, rlo and rhi, and the bias
 * ----------------------------------------------------------------------------
 

@@ -11,7 +11,7 @@ import pytest
 
 from conftest import CASES, ROOT, SIZED
 from daysizer.sizer import SizerError
-from daysizer.sizer import amplifier, czgen, dividers, passcell
+from daysizer.sizer import amplifier, czgen, dividers, passcell, readout
 from daysizer.sizer.common import LAYOUT_FACTOR, area_rollup
 
 TEMPLATES = ROOT / "templates"
@@ -24,7 +24,7 @@ TEMPLATES = ROOT / "templates"
 MOS       = re.compile(r'^\{\{\s*mos\("(\w+)",\s*d\.(\w+),')
 PASSIVE   = re.compile(r'^\{\{\s*(?:resistor|capacitor)\("(\w+)",')
 CHAIN     = re.compile(r'^\{\{-?\s*chain\("(\w+)",\s*"\w+",\s*"\w+",\s*o\.(\w+),')
-RAW       = re.compile(r'^X(\w+)\s.*sky130_fd_pr__(?:res_xhigh_po|cap_mim_m3_1)\s')
+RAW       = re.compile(r'^X(\w+)\s.*sky130_fd_pr__(?:res_xhigh_po|cap_mim_m3_1)\s', re.M)
 CONDITION = re.compile(r'^\{%-?\s*if cell (==|!=) "(\w+)"\s*-?%\}$')
 ELSE      = re.compile(r'^\{%-?\s*else\s*-?%\}$')
 ENDIF     = re.compile(r'^\{%-?\s*endif\s*-?%\}$')
@@ -233,3 +233,15 @@ def test_garbled_sizes_fail(devices, resistors, capacitors, message):
 def test_a_factor_that_is_not_positive_fails(factor):
     with pytest.raises(SizerError, match="layout factor"):
         area_rollup(DEVICES, INSTANCES, factor=factor)
+
+
+def test_readout_counts_follow_the_templates():
+    # the readout's devices and compensation in its template, its 1 pF load
+    # in the block's
+    found = drawn(TEMPLATES / "readout.spice.j2")["readout"]
+    block = (TEMPLATES / "defuzz.spice.j2").read_text()
+    load = Counter(match.group(1) for match in RAW.finditer(block))
+    size = sized("readout")
+    assert {name: count for name, count in found.items() if name not in ("RZ", "CC")} == \
+        readout.INSTANCES
+    assert counts(readout.area(size)) == dict(found) | {"CL": load["CL"]}

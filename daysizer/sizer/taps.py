@@ -24,7 +24,8 @@ from daysizer.sizer.passcell import threshold_sigma
 SECTIONS = {
     "levels":    {"vcm", "vr", "alpha", "string_current", "string_w"},
     "amplifier": {"corner", "bias_current", "tail_current", "output_current", "unity",
-                  "zero_factor", "out_level", "load", "gate_load", "resistor_w", "devices"},
+                  "zero_factor", "out_level", "load", "gate_load", "resistor_w",
+                  "readout_scale", "devices"},
     "tap":       {"unit_resistance", "resistor_w", "feedback_factor"},
 }
 # group: its gm/ID is a target
@@ -483,6 +484,15 @@ def size_tap(targets, tables):
         check_finger(name, finger(entry))
     ib = amplifier["bias_current"]
     devices["tail"] = mirror_member("tail", devices["pbias"], amplifier["tail_current"], ib)
+    # the copy in the readout's loop repeats the tail's and the load's fingers
+    scale = amplifier["readout_scale"]
+    if abs(scale - round(scale)) > 1e-9:
+        raise SizerError(f"[amplifier].readout_scale = {scale} is not a whole number")
+    scale = round(scale)
+    devices["fb_tail"] = mirror_member("fb_tail", devices["pbias"],
+                                       scale * amplifier["tail_current"], ib)
+    devices["fb_load"] = dict(devices["load"], nf=scale * devices["load"]["nf"],
+                              w=round(scale * devices["load"]["w"], 2))
     devices["source"] = mirror_member("source", devices["pbias"], amplifier["output_current"], ib)
     output = devices["source"]["nf"] * ib / devices["pbias"]["nf"]
     out_level = amplifier["out_level"] * vdd / NOMINAL_VDD

@@ -1,0 +1,268 @@
+# ============================================================================
+# test_block.py    the DEFUZZ netlist, its states, nodesets and bench decks
+# ============================================================================
+
+import math
+import re
+import shutil
+import struct
+
+import jinja2
+import pytest
+
+from conftest import CASES, ROOT, SIZED
+from daysizer import block, model, netlist, spice, surface
+
+POINTS = surface.read(block.POINTS)
+
+
+def states_by_name(points=POINTS):
+    return {s["name"]: s for s in block.surface_states(points)}
+
+
+# ----------------------------------------------------------------------------
+# States of the surface bench, worked by hand
+# ----------------------------------------------------------------------------
+
+def test_surface_states_count_and_kinds():
+    states = block.surface_states(POINTS)
+    kinds = [s["kind"] for s in states]
+    assert kinds.count("point") == 121
+    assert kinds.count("r2") == 9
+    assert kinds.count("idle") == 3
+    assert {"offset", "unequal", "two_rule", "transposed"} <= set(kinds)
+
+
+def test_hand_values_of_the_cases():
+    states = states_by_name()
+    # c9 = 1 at y9 = 1.4 V and c5 at y5 = 0.9 V
+    assert states["unequal_025"]["ideal"] == pytest.approx(0.9 + 0.5 / 1.25)
+    assert states["unequal_010"]["ideal"] == pytest.approx(0.9 + 0.5 / 1.1)
+    assert states["two_rule"]["ideal"] == pytest.approx(1.15)
+    assert states["transposed"]["ideal"] == pytest.approx(0.4)
+    assert states["transposed"]["consequents"][1] == pytest.approx(0.4)
+    assert states["transposed"]["consequents"][3] == pytest.approx(1.4)
+    for index in block.RULES:
+        case = states[f"r2_{index}"]
+        assert case["ideal"] == pytest.approx(1.4)
+        assert case["activations"] == [1.0 if i == index else 0.0 for i in block.RULES]
+        assert case["consequents"][index - 1] == pytest.approx(1.4)
+        assert sorted(case["consequents"])[:8] == [pytest.approx(0.4)] * 8
+    assert states["offset"]["activations"] == [pytest.approx(1 / 9)] * 9
+
+
+def test_points_keep_the_model_surface():
+    states = states_by_name()
+    for index, (x1, x2, activations, ideal) in enumerate(POINTS):
+        s = states[f"p{index}"]
+        assert s["ideal"] == pytest.approx(0.9 + ideal)
+        assert s["consequents"] == [pytest.approx(0.9 + y) for y in model.CONSEQUENTS]
+    assert states["p0"]["ideal"] == pytest.approx(0.4)      # F(-0.5, -0.5) = -0.5 V
+
+
+def test_weighted_in_both_orders_and_refusal():
+    assert block.weighted([1, 0.25], [1.4, 0.9]) == pytest.approx(1.3)
+    assert block.weighted([0.25, 1], [0.9, 1.4]) == pytest.approx(1.3)
+    with pytest.raises(block.BlockError):
+        block.weighted([0, 0], [0.4, 1.4])
+
+
+def test_too_few_points_refused():
+    with pytest.raises(block.BlockError):
+        block.surface_states(POINTS[:120])
+
+
+def test_missing_or_garbled_points_refused(tmp_path):
+    with pytest.raises(block.BlockError):
+        block.read_points(tmp_path / "none.csv")
+    garbled = tmp_path / "points.csv"
+    garbled.write_text(block.POINTS.read_text().replace("0.884187", "0.88x187"))
+    with pytest.raises(block.BlockError):
+        block.read_points(garbled)
+
+
+# ----------------------------------------------------------------------------
+# Settle sequence
+# ----------------------------------------------------------------------------
+
+def test_settle_edges_hand_sequence():
+    edges = block.settle_edges()
+    names = [edge[0] for edge in edges]
+    assert names == ["c9_on", "c9_off", "c1_off", "c1_on"]
+    finals = {edge[0]: edge[4] for edge in edges}
+    # c1 at 0.4 V with c9 at 1.4 V: 0.9 V with both on, 0.4 V or 1.4 V alone
+    assert finals == {"c9_on": 0.9, "c9_off": 0.4, "c1_off": 1.4, "c1_on": 0.9}
+    times = [edge[1] for edge in edges]
+    # every edge has at least 1 us to itself, and the set-up edge of the
+    # mirrored sequence sits between c9_off and c1_off
+    assert all(later - earlier >= 1e-6 for earlier, later in zip(times, times[1:]))
+    assert times[2] - times[1] >= 2 * block.EDGE_WINDOW
+    assert block.EDGE_WINDOW >= 1e-6
+
+
+def settle_deck(taus, signs):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader([str(CASES), str(ROOT / "benches")]),
+                             undefined=jinja2.StrictUndefined)
+    context = block.bench_context(SIZED)
+    return env.get_template("settle_rc.sp.j2").render(
+        taus=taus, signs=signs, edges=context["edges"], window=context["window"],
+        band=context["band"], rise=context["rise"], step=context["step"], low=context["low"])
+
+
+@pytest.mark.parametrize("taus", [(20e-9, 40e-9, 10e-9, 30e-9), (30e-9, 10e-9, 20e-9, 45e-9)])
+def test_settle_measure_against_rc_edges(tmp_path, taus):
+    found = spice.run(settle_deck(taus, (1, -1, 1, -1)), "tt", tmp_path / "rc")
+    names = [edge[0] for edge in block.settle_edges()]
+    for name, tau in zip(names, taus):
+        # 1% of a step that ends on an exponential, after a 1 ns ramp
+        assert found[f"settle_{name}_ns"] == pytest.approx(tau * math.log(100) * 1e9 + 0.5, abs=1.0)
+    assert found["settling_ns"] == pytest.approx(max(found[f"settle_{n}_ns"] for n in names))
+
+
+# ----------------------------------------------------------------------------
+# Surface deck on an ideal stand-in, every figure worked by hand
+# ----------------------------------------------------------------------------
+
+def surface_on_standin(tmp_path, points):
+    context = block.bench_context(SIZED)
+    context["states"] = block.surface_states(points)
+    deck = block.render_bench("surface", context)
+    return spice.run(deck, "tt", tmp_path, includes=[CASES / "defuzz_standin.spice"])
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_surface_figures_on_standin(tmp_path, order):
+    points = POINTS if order == "as written" else POINTS[::-1]
+    found = surface_on_standin(tmp_path / "run", points)
+    # out = y1 + y9 - 0.9 V is 0.9 V at every chip-test point
+    largest = max(abs(ideal) for *_, ideal in POINTS)
+    assert found["error_mv"] == pytest.approx(largest * 1e3, abs=0.01)
+    worst = [ideal for x1, x2, _, ideal in POINTS
+             if x1 == pytest.approx(found["worst_x1"]) and x2 == pytest.approx(found["worst_x2"])]
+    assert len(worst) == 1 and abs(worst[0]) == pytest.approx(largest)
+    # 100 uA, 20 uA a volt of c9 (1 uA into 1 MOhm at full scale) and ibias
+    most_c9 = max(activations[8] for _, _, activations, _ in POINTS)
+    assert found["supply_ua"] == pytest.approx(102 + 20 * most_c9, abs=0.01)
+    assert found["offset_state_mv"] == pytest.approx(0.0, abs=0.01)
+    assert found["unequal_025_error_mv"] == pytest.approx(-400.0, abs=0.01)
+    assert found["transposed_error_mv"] == pytest.approx(500.0, abs=0.01)
+    assert found["two_rule_v"] == pytest.approx(0.9, abs=1e-5)
+    # R2: y1 or y9 at 1.4 V gives 0.9 V, any other rule -0.1 V
+    assert found["r2_error_mv"] == pytest.approx(1500.0, abs=0.01)
+    assert found["idle_change_mv"] == pytest.approx(1000.0, abs=0.01)
+
+
+def test_supply_cases_on_standin(tmp_path):
+    context = block.bench_context(SIZED)
+    deck = block.render_bench("surface_supply", context)
+    found = spice.run(deck, "tt", tmp_path / "run", includes=[CASES / "defuzz_standin.spice"])
+    # rule 1 or 9 alone at 1.4 V reads 0.9 V on the stand-in, any other -0.1 V
+    assert found["r2_1v62_error_mv"] == pytest.approx(1500.0, abs=0.01)
+    assert found["r2_1v98_error_mv"] == pytest.approx(1500.0, abs=0.01)
+
+
+def test_supply_cases_read_each_case_at_its_supply():
+    context = block.bench_context(SIZED)
+    deck = block.render_bench("surface_supply", context)
+    supply = re.search(r"^Vdd\s+vdd\s+0\s+pwl\((.*)\)$", deck, re.M).group(1).split()
+    times = [float(value.rstrip("n")) * 1e-9 if value.endswith("n") else float(value)
+             for value in supply[0::2]]
+    levels = supply[1::2]
+    reads = [float(value) * 1e-9 for value in re.findall(r"find v\(out\) at=([\d.]+)n", deck)]
+    assert len(reads) == 18
+    for index, at in enumerate(reads):
+        # the supply just before a read is the case's
+        level = levels[max(i for i, t in enumerate(times) if t <= at)]
+        assert float(level) == pytest.approx(block.SUPPLY_CASES[index // 9])
+    assert all(later - earlier >= block.SUPPLY_HOLD * 0.99 for earlier, later in zip(reads, reads[1:]))
+
+
+# ----------------------------------------------------------------------------
+# Netlist and nodesets
+# ----------------------------------------------------------------------------
+
+def test_block_netlist_pins_and_parts():
+    text = block.render_netlist(SIZED)
+    header = re.search(r"^\.subckt defuzz (.*)$", text, re.M).group(1).split()
+    assert header == list(block.PINS)
+    for cell in ("tap", "tapamp", "reference", "rule", "servobias", "readout", "defuzz"):
+        assert re.search(rf"^\.subckt {cell} ", text, re.M), cell
+    body = text.split(".subckt defuzz")[1]
+    assert len(re.findall(r"^XR\d ", body, re.M)) == 9
+    assert len(re.findall(r"^XT\d ", body, re.M)) == 9
+    assert "sky130_fd_pr__cap_mim_m3_1" in body
+    # no ideal element in the block
+    for line in text.splitlines():
+        assert not re.match(r"^[RCLEGFHBVI]\w*\s", line, re.I) or line.upper().startswith("X"), line
+
+
+def raw_file(path, names, values):
+    head = ["Title: test", "Plotname: Operating Point", "Flags: real",
+            f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    head += [f"\t{i}\t{name}\t{kind}" for i, (name, kind) in enumerate(names)]
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() +
+                     struct.pack(f"{len(values)}d", *values))
+    return path
+
+
+def test_voltages_from_raw_keep_inner_nodes(tmp_path):
+    path = raw_file(tmp_path / "a.raw", [("v(vdd)", "voltage"), ("v(xd.sp)", "voltage"),
+                                         ("i(vdd)", "current"), ("v(xd.x#body)", "voltage")],
+                    [1.8, 0.3, -1e-4, 0.0])
+    assert block.voltages_from_raw(path) == {"v(xd.sp)": 0.3}
+
+
+def test_nodesets_pick_each_corner_by_supply(tmp_path):
+    by_corner = {"tt": {"v(xd.a)": 0.30}, "ss": {"v(xd.a)": 0.27}, "ff": {"v(xd.a)": 0.33}}
+    lines = block.nodeset_lines(by_corner)
+    assert lines == [".nodeset v(xd.a)={vdd<1.71 ? 0.2700 : (vdd>1.89 ? 0.3300 : 0.3000)}"]
+    good = tmp_path / "good.inc"
+    good.write_text("\n".join(lines) + "\n")
+    assert block.read_nodesets(good) == lines
+    # ngspice evaluates the same expression to each corner's value
+    expression = lines[0].split("=", 1)[1]
+    deck = "\n".join(["* pick", f"V1 a 0 {expression}", "R1 a 0 1k", ".control", "op",
+                      "let value = v(a)", "echo \"pick = $&value\"", ".endc", ".end"])
+    for corner in ("tt", "ss", "ff"):
+        found = spice.run(deck, corner, tmp_path / corner)
+        assert found["pick"] == pytest.approx(by_corner[corner]["v(xd.a)"])
+
+
+def test_nodesets_of_a_missing_corner_or_other_nodes_refused():
+    with pytest.raises(block.BlockError):
+        block.nodeset_lines({"tt": {"v(xd.a)": 0.3}, "ss": {"v(xd.a)": 0.3}})
+    with pytest.raises(block.BlockError):
+        block.nodeset_lines({"tt": {"v(xd.a)": 0.3}, "ss": {"v(xd.a)": 0.3},
+                             "ff": {"v(xd.b)": 0.3}})
+
+
+@pytest.mark.parametrize("damage", ["truncated", "ascii", "no block node", "nan"])
+def test_garbled_raw_refused(tmp_path, damage):
+    names = [("v(xd.sp)", "voltage"), ("v(xd.sm)", "voltage")]
+    values = [0.3, float("nan") if damage == "nan" else 0.31]
+    if damage == "no block node":
+        names = [("v(sp)", "voltage"), ("v(sm)", "voltage")]
+    path = raw_file(tmp_path / "a.raw", names, values)
+    if damage == "truncated":
+        path.write_bytes(path.read_bytes()[:-8])
+    if damage == "ascii":
+        path.write_bytes(path.read_bytes().replace(b"Binary:", b"Values:"))
+    with pytest.raises(block.BlockError):
+        block.voltages_from_raw(path)
+
+
+def test_nodesets_file_missing_or_garbled(tmp_path):
+    with pytest.raises(block.BlockError):
+        block.read_nodesets(tmp_path / "none.inc")
+    bad = tmp_path / "bad.inc"
+    bad.write_text(".nodeset v(xd.sp)=0.3\n.nodeset v(xd.sm)=abc\n")
+    with pytest.raises(block.BlockError):
+        block.read_nodesets(bad)
+    good = tmp_path / "good.inc"
+    good.write_text("* a comment\n.nodeset v(xd.sp)=0.3\n")
+    assert block.read_nodesets(good) == [".nodeset v(xd.sp)=0.3"]
+
+
+def test_unknown_bench_refused():
+    with pytest.raises(block.BlockError):
+        block.render_bench("nosuch", block.bench_context(SIZED))

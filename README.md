@@ -4,8 +4,11 @@ daysizer sizes current-mode fuzzy inference cells on SKY130 (`nfet_01v8` and
 `pfet_01v8`), draws them with klayout.db generators and signs each sizing off
 on the laid-out block. The first block is DEFUZZ, the nine-cell
 centre-of-gravity defuzzifier of the variable-universe fuzzy controller chip.
-Its first cell, the multiplier MULT, is drawn and signed off here; the rest of
-the block stands in `signoff/pending`.
+Its first cell, the multiplier MULT, is drawn and signed off here. DEFUZZ in
+its chosen pass-conductance form is assembled at transistor level, and
+`signoff` runs its surface, settling, supply and offset benches on the
+schematic (DEFUZZ assembled schematic note in `doc/`). Its layout and every
+row that is not met stand in `signoff/pending`.
 
 ## 1 Fresh machine
 
@@ -53,6 +56,12 @@ it). `.ci/run` checks that the command-line tools are on the PATH, then runs
 the two commands above on a clean clone and prints the pending list. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list, which is not a sign-off.
+
+`make netlist` also writes the DEFUZZ schematic, `build/netlist/defuzz.spice`,
+from the tap stage, rule and readout sizings, and `make benches` writes its
+decks into `build/benches/defuzz_*.sp`. Those decks start every operating
+point from the block's own operating point at tt, which `make benches`
+finds with one ngspice run.
 
 The plots of the reference model note are made by `make model-figures`.
 
