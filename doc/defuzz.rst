@@ -127,16 +127,228 @@ supply of their own, so that I(vdd) is the current into vdd and ``ibias``.
      - every activation at a ninth of full scale, every consequent at
        0.9 V, and the same activations with the chip-test consequents
        (spread), over the locked 40 samples
-   * - offset_one
-     - case R1, c5 alone at full scale, 40 samples
-   * - readout_gain
-     - the readout alone, s+ swept against ideal levels, gain where ``out``
-       crosses 1.4 V
+   * - surface_supply
+     - case R2 with vdd at 1.62 V and at 1.98 V, carried through the nine
+       cases by one transient, 1 us a case
 
 An operating point of the block takes about 2,000 Newton iterations from
 nothing, and a gmin step on a mismatch draw overflows the voltage
-coefficient of the xhigh-poly resistors in the tap stages. The decks
-therefore start every operating point from the block's own operating point
-at tt (``build/benches/defuzz_nodesets.inc``, written by ``make benches``),
-which takes 9 to 15 iterations. Case R1 has its own, from c5 alone at full
-scale, because eight idle gates lie too far from the offset state's.
+coefficient of the xhigh-poly resistors in the tap stages, which ngspice
+reports as an error. The decks therefore start every operating point from
+the block's own operating point at the corner they run at
+(``build/benches/defuzz_nodesets.inc``, written by ``make benches`` from
+three ngspice runs), which takes 9 to 15 iterations. States far from the
+offset state are reached by a DC sweep (the spread) or a transient (case R2
+at the ends of the supply), not by a fresh operating point.
+
+5 Results
+=========
+
+The table below gives the binding rows on the schematic at tt, ss and ff,
+from ``signoff run signoff/defuzz.toml`` in ``.ci/run`` on a clean clone of
+4e685e6 (2,501 s). The layout rows stay in ``signoff/pending`` until DEFUZZ is drawn.
+The margin is the limit less the worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 12
+
+   * - row
+     - tt
+     - ss
+     - ff
+     - limit
+     - margin
+   * - worst surface error over the 121 points (mV)
+     - 12.9
+     - 8.8
+     - 19.1
+     - 20
+     - 0.9
+   * - largest supply over the points and the offset state (uA)
+     - 171.7
+     - 170.5
+     - 172.7
+     - 200
+     - 27.3
+   * - settling, worst of four edges (ns)
+     - 177
+     - 207
+     - 168
+     - 100
+     - -107
+   * - offset, 3 sigma over 40 samples (mV)
+     - 70.9
+     - 71.4 (38)
+     - 70.3
+     - 15
+     - -56.4
+
+The project's own rows on the same runs are below. They gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 11 11 11 11
+
+   * - row
+     - tt
+     - ss
+     - ff
+     - bound
+   * - c9 full, c5 at a quarter, out - F (mV)
+     - -7.3
+     - -4.2
+     - -11.8
+     - +/-20
+   * - c9 full, c5 at a tenth, out - F (mV)
+     - -6.3
+     - -4.5
+     - -9.2
+     - +/-20
+   * - two-rule case, out - 1.15 V (mV)
+     - -5.2
+     - -3.8
+     - -6.3
+     - +/-20
+   * - transposed pair, out - 0.4 V (mV)
+     - 3.4
+     - 1.8
+     - 5.7
+     - +/-20
+   * - case R2, worst of nine (mV)
+     - 7.5
+     - 3.8
+     - 15.3
+     - 20
+   * - case R2 at 1.62 V / 1.98 V (mV)
+     - 10.1 / 7.8
+     - 7.1 / 3.7
+     - 18.6 / 15.5
+     - 20
+   * - idle rule 1, change of out over y1 (mV)
+     - 0.8
+     - 0.4
+     - 1.3
+     - 5
+   * - offset state without mismatch (mV)
+     - -0.3
+     - -0.3
+     - -0.1
+     - +/-15
+   * - spread of F, 3 sigma over 40 samples (mV)
+     - 137
+     - 179 (38)
+     - 134
+     - 20
+
+signoff judges no figure of the offset row: two of the 120 runs (ss samples
+6 and 24) end with ngspice's overflow error of the xhigh-poly model and are
+void, so the row stands as an error. The figures above are 3 sigma of the
+runs that gave a value, read from the same run's logs, with the count where
+it is not 40. The surface, supply and settling rows are judged by signoff.
+
+The surface error peaks at (0.3, 0.2) and (-0.3, -0.2), where rules below a
+tenth of full scale weigh in weak inversion, as in the rule cell note's
+network bench. The readout adds little to it: the offset state reads
+within 0.4 mV of 0.9 V without mismatch.
+
+6 Rows that do not close
+========================
+
+Settling and offset miss on the schematic. Each was tried three times
+beside the final design. The attempts ran the block's own decks with
+``daysizer.spice`` on variant netlists written by the sizers from edited
+targets; they are not in the repository.
+
+Settling is judged at ss, where the worst edge of the final design is the
+figure of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - change from the readout as first sized (crossing 5 MHz, zero
+       2.5 / gm, load 8/8 um, plain copy of the tap stage)
+     - ss (ns)
+     - tt (ns)
+   * - none: ``out`` rings for the whole window
+     - 1,362
+     - 1,486
+   * - crossing 3 MHz, zero 6 / gm, load 4/4 um
+     - 348
+     - 255
+   * - the same with the copy at four times the tail current (final)
+     - 207
+     - 177
+   * - the same with the copy's resistors at a quarter of their value
+     - 255
+     - 217
+   * - the final copy with the readout's crossing raised by a smaller
+       Miller capacitor (8.2 um side)
+     - 344
+     - 396
+
+The rules settle within about 40 ns of a step at ss (s+ - s- in the settle
+bench), so the readout's loop sets the figure. Its crossing must stay
+below the copy's closed-loop poles, 5 MHz to 7 MHz at ss, and a 3 MHz
+crossing gives a time constant near 50 ns, about 230 ns to 1%. Reaching
+100 ns needs a copy above about 30 MHz and a readout crossing near 10 MHz,
+and the rule's own rise from zero with an ideal pin current is 112 ns at ss
+(DEFUZZ rule cell note, section 5), which the rule's second round takes up.
+
+The offset attempts ran the ``offset`` deck at tt over seeds 1 to 40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16
+
+   * - change
+     - offset, 3 sigma (mV)
+     - spread, 3 sigma (mV)
+   * - none (final design)
+     - 70.9
+     - 137
+   * - readout pairs 32/4 um, four times the gate
+     - 62.4
+     - 134
+   * - pairs 24/2 um and loads 1/8 um in every level amplifier of the tap
+       stages, twice the gate
+     - 60.2
+     - 126
+
+Four times the gate in the tap stages' level amplifiers was refused by the
+tap sizer, whose follower no longer recovers from a 2 fC kick within 5 us.
+By hand the offset at ``out`` is five times the sum of the readout's input
+offset (2.7 mV of sigma from the sizer), y+ - y- of the copy of the tap
+stage (about 4 mV) and a third of that of the nine rules' tap stages,
+about 25 mV of sigma, 75 mV at 3 sigma, against the 71 mV measured. The
+limit of 15 mV needs each term about five times smaller, or 25 times the
+gate, which the summing nodes' capacitance and the tap stages' loops cannot
+carry. A trim of the readout, found at 1.8 V and 27 C and held over the
+corners, is the feature that the architecture allows beside the binding
+row, and it is not built. The spread of F is set by the rule's conductance
+sigma (DEFUZZ rule cell note, section 5), which the rule's second round
+takes up.
+
+7 Not done
+==========
+
+- Case R1 (c5 alone at full scale, 40 samples) has its deck,
+  ``defuzz_offset_one``, with a first guess of its own, but on some draws
+  (seed 13 at tt) Newton's method still overflows the xhigh-poly model and
+  ngspice reports an error, so it is not in ``signoff``. Hand runs of seeds
+  4 and 9 at tt read -19.9 mV and -13.3 mV.
+- The readout's open-loop gain deck, ``defuzz_readout_gain``, took more than
+  5 minutes of CPU in its DC sweep at ss and is not in ``signoff``. The
+  sizer predicts 71.2 dB at ss with ``out`` at 1.4 V, and a hand run of the
+  same sweep on the readout with this load gave 70.3 dB (72.1 dB with a
+  load of 8/8 um), against the target of 70 dB.
+- The planted fault of the doubled pass W of rule 9 is not built; the
+  surface bench prints its clean two-rule figure.
+- ngspice's default relative tolerance (1e-3) allows about 0.3 mV on the
+  summing nodes, up to 1.5 mV at ``out``; the offset runs were not repeated
+  with a tighter one.
+- Area: the readout counts 2,095 um2 with its 1 pF load, and the nine rules
+  with their servo bias 4,308 um2 on the sizer's roll-up. The tap stages,
+  the reference and the block total are not rolled up, and the area row
+  waits for the layout.
