@@ -4,14 +4,13 @@
 
 import math
 import re
-import shutil
 import struct
 
 import jinja2
 import pytest
 
 from conftest import CASES, ROOT, SIZED
-from daysizer import block, model, netlist, spice, surface
+from daysizer import block, model, spice, surface
 
 POINTS = surface.read(block.POINTS)
 
