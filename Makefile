@@ -22,7 +22,6 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_PARTS  := tap rule readout
 BLOCK        := build/netlist/defuzz.spice
 NODESETS     := build/benches/defuzz_nodesets.inc
-NODESETS_ONE := build/benches/defuzz_nodesets_one.inc
 BLOCK_BENCHES := surface surface_supply settle offset offset_one readout_gain
 BLOCK_DECKS  := $(BLOCK_BENCHES:%=build/benches/defuzz_%.sp)
 SURFACE  := tests/cases/surface_points.csv
@@ -151,20 +150,12 @@ $(BLOCK): templates/defuzz.spice.j2 $(BLOCK_PARTS:%=templates/%.spice.j2) \
           $(BLOCK_PARTS:%=build/sizing/%.json) daysizer/block.py daysizer/netlist.py daysizer/cells.py | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.block netlist $@
 
-$(NODESETS): $(BLOCK) daysizer/block.py | $(VENV_STAMP)
+$(NODESETS): $(BLOCK) build/sizing/rule.json build/sizing/readout.json daysizer/block.py | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.block nodesets $(BLOCK) $@
-
-$(NODESETS_ONE): $(BLOCK) daysizer/block.py | $(VENV_STAMP)
-	$(PYTHON) -m daysizer.block nodesets $(BLOCK) $@ --guess one
-
-# case R1 starts from its own state, every other bench from the offset state
-build/benches/defuzz_offset_one.sp: NODESET_FILE = $(NODESETS_ONE)
-build/benches/defuzz_offset_one.sp: $(NODESETS_ONE)
-build/benches/defuzz_%.sp: NODESET_FILE ?= $(NODESETS)
 
 build/benches/defuzz_%.sp: benches/defuzz_%.sp.j2 benches/_defuzz_common.j2 $(NODESETS) \
                            $(SURFACE) daysizer/block.py | $(VENV_STAMP)
-	$(PYTHON) -m daysizer.block bench $* $(NODESET_FILE) $@
+	$(PYTHON) -m daysizer.block bench $* $(NODESETS) $@
 
 build/gds/%.gds: build/sizing/%.json $(wildcard daysizer/layout/*.py) daysizer/sizing.py daysizer/cells.py | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.layout $* build/sizing/$*.json $@

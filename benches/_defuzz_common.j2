@@ -7,9 +7,9 @@
     I(vdd) is the current into vdd and ibias alone. #}
 {#- waves maps a rule to the waveform of its activation source and levels
     to the DC level of its consequent. With slopes, each consequent moves by
-    its slope times v(k), the level of the source VK, which a DC sweep of VK
-    carries from one state to the next. #}
-{%- macro block(waves={}, levels={}, slopes=none) %}
+    its slope times v(k), the level of the source VK, whose waveform vk
+    carries the block from one state to the next. #}
+{%- macro block(waves={}, levels={}, slopes=none, vk="0") %}
 .option itl1=400
 Vdd   vdd   0    {vdd}
 Vdda  vdda  0    {vdd}
@@ -25,7 +25,7 @@ EY{{ i }}   ky{{ i }}  0    k 0 {{ "%.6f" | format(slopes[i - 1]) }}
 {%- endif %}
 {%- endfor %}
 {%- if slopes is not none %}
-VK    k     0    0
+VK    k     0    {{ vk }}
 {%- endif %}
 XD {{ pins | join(" ") }} defuzz
 

@@ -2,10 +2,13 @@
 {%- from "_defuzz_common.j2" import block with context %}
 * Offset state of architecture section 10: every activation at a ninth of
 * full scale (one full rule in total), every consequent at {{ middle }} V, and
-* out - {{ middle }} V. A DC sweep of VK then carries the consequents to those of the
-* chip test at the same activations, whose ideal F is 0, for the spread of F.
-* The sweep keeps Newton's method near a solution, since an operating point
-* far from the first guess overflows the xhigh-poly model under mismatch.
+* out - {{ middle }} V at the operating point.
+* A transient then ramps VK from 0 to 1, which carries the consequents to
+* those of the chip test at the same activations, whose ideal F is 0, for the
+* spread of F read at {{ "%g" | format(carry.read * 1e9) }} ns. A DC sweep of VK in its place fails to converge on
+* draws where a rule's replica window nearly closes, and gmin stepping then
+* overflows the xhigh-poly model. spread_drift_mv is the change of out over
+* the last {{ "%g" | format((carry.read - carry.before) * 1e9) }} ns, which shows that the read is settled.
 {%- set slopes = [] %}
 {%- set waves = {} %}
 {%- for i in rules %}
@@ -13,7 +16,9 @@
 {%- set _ = waves.update({i: "%.6e" | format(full / 9)}) %}
 {%- endfor %}
 {%- set mean = chip | sum / 9 %}
-{{ block(waves=waves, slopes=slopes) }}
+{%- set start = "%gn" | format(carry.start * 1e9) %}
+{%- set done = "%gn" | format((carry.start + carry.ramp) * 1e9) %}
+{{ block(waves=waves, slopes=slopes, vk="pwl(0 0 " ~ start ~ " 0 " ~ done ~ " 1)") }}
 
 .control
 op
@@ -21,9 +26,12 @@ let value = (v(out) - {{ middle }}) * 1e3
 echo "offset_mv = $&value"
 let value = -i(vdd) * 1e6
 echo "offset_supply_ua = $&value"
-dc vk 0 1 0.125
-meas dc chip find v(out) at=1
+tran 1n {{ "%gn" | format(carry.read * 1e9) }} 0 5n
+meas tran chip find v(out) at={{ "%gn" | format(carry.read * 1e9) }}
+meas tran chip_before find v(out) at={{ "%gn" | format(carry.before * 1e9) }}
 let value = (chip - {{ "%.6f" | format(mean) }}) * 1e3
 echo "spread_mv = $&value"
+let value = abs(chip - chip_before) * 1e3
+echo "spread_drift_mv = $&value"
 .endc
 .end

@@ -1,13 +1,29 @@
 * {{ banner }}
-{%- from "_defuzz_common.j2" import block, set_state with context %}
+{%- from "_defuzz_common.j2" import block with context %}
 * Design review case R1: c5 alone at full scale and every consequent at
 * {{ middle }} V, so that nothing averages the offsets of the rules, and out - {{ middle }} V.
-* Its first guess is the block's operating point at tt in this state.
-{{ block(waves={5: full}) }}
+* The block starts in the offset state (every activation at a ninth of full
+* scale), and a transient ramps c5 to full scale and the others to 0, since an
+* operating point of this state, far from the first guess, overflows the
+* xhigh-poly model on some draws. out is read at {{ "%g" | format(carry.read * 1e9) }} ns, and
+* offset_c5_drift_mv is its change over the last {{ "%g" | format((carry.read - carry.before) * 1e9) }} ns.
+{%- set start = "%gn" | format(carry.start * 1e9) %}
+{%- set done = "%gn" | format((carry.start + carry.ramp) * 1e9) %}
+{%- set ninth = "%.6e" | format(full / 9) %}
+{%- set waves = {} %}
+{%- for i in rules %}
+{%- set target = "%.6e" | format(full if i == 5 else 0) %}
+{%- set _ = waves.update({i: "pwl(0 " ~ ninth ~ " " ~ start ~ " " ~ ninth ~ " " ~ done ~ " " ~ target ~ ")"}) %}
+{%- endfor %}
+{{ block(waves=waves) }}
 
 .control
-op
-let value = (v(out) - {{ middle }}) * 1e3
+tran 1n {{ "%gn" | format(carry.read * 1e9) }} 0 5n
+meas tran level find v(out) at={{ "%gn" | format(carry.read * 1e9) }}
+meas tran level_before find v(out) at={{ "%gn" | format(carry.before * 1e9) }}
+let value = (level - {{ middle }}) * 1e3
 echo "offset_c5_mv = $&value"
+let value = abs(level - level_before) * 1e3
+echo "offset_c5_drift_mv = $&value"
 .endc
 .end

@@ -5,11 +5,12 @@
 """The assembled DEFUZZ schematic and the decks that signoff runs on it.
 
 The block netlist is the tap stage, rule and readout netlists, each rendered
-from its sizing, followed by the subckt defuzz. The benches set the block
-by DC operating points from one guess of every node, which the nodesets
+from its sizing, followed by the subckt defuzz. Every bench starts the block
+in the offset state from one guess of every node, which the nodesets
 command takes from the block's operating points at tt, ss and ff;
 without it an operating point of the block takes about 2,000 Newton
-iterations, and with it about 15.
+iterations, and with it about 15. A bench reaches a state far from the
+offset state by a transient, not by another operating point.
 """
 
 import argparse
@@ -139,20 +140,23 @@ NODESET = re.compile(r"^\.nodeset v\(([\w.]+)\)=(-?\d+(\.\d+)?|\{[-\d.e+ ?:<>()v
 GUESS_CORNERS = ("tt", "ss", "ff")
 
 
-# the states whose operating points seed a bench: the offset state, and c5
-# alone at full scale (case R1), whose eight idle gates lie too far from the
-# offset state's for Newton's method under mismatch
-GUESSES = {"offset": [1 / 9] * 9, "one": [1.0 if i == 5 else 0.0 for i in RULES]}
+# the state whose operating point seeds every bench: each activation at a
+# ninth of full scale and each consequent at the middle level
+GUESS_SHARES = [1 / 9] * 9
 
 
-def nodeset_deck(guess="offset", start=()):
-    """Deck of one state that writes every node of the block, from a guess."""
-    if guess not in GUESSES:
-        raise BlockError(f"no guess {guess!r}, expected one of {tuple(GUESSES)}")
-    lines = [f"* defuzz nodesets: the {guess} state", ".option itl1=400",
-             "Vdd vdd 0 {vdd}", "Vdda vdda 0 {vdd}", "IB vdd ibias 2u"]
-    for i, share in zip(RULES, GUESSES[guess]):
-        lines.append(f"IA{i} vdda c{i} {share * 1e-6:.6e}")
+def nodeset_deck(start=(), bias_current=None):
+    """Deck of the offset state that writes every node of the block, from a guess."""
+    if bias_current is None:
+        bias_current = cells.load("readout", SIZED / "readout.json")["operating"]["bias_current"]
+    if not (isinstance(bias_current, (int, float)) and math.isfinite(bias_current)
+            and bias_current > 0):
+        raise BlockError(f"bias current must be a positive number, found {bias_current!r}")
+    full = cells.load("rule", SIZED / "rule.json")["operating"]["full_scale"]
+    lines = ["* defuzz nodesets: the offset state", ".option itl1=400",
+             "Vdd vdd 0 {vdd}", "Vdda vdda 0 {vdd}", f"IB vdd ibias {bias_current:.6e}"]
+    for i, share in zip(RULES, GUESS_SHARES):
+        lines.append(f"IA{i} vdda c{i} {share * full:.6e}")
         lines.append(f"VY{i} y{i} 0 {MIDDLE}")
     lines.append("XD " + " ".join(PINS[:-2]) + " vdd 0 defuzz")
     lines += [f".nodeset {name}={value:.4f}" for name, value in dict(start).items()]
@@ -205,17 +209,17 @@ def nodeset_lines(by_corner):
     return lines
 
 
-def make_nodesets(block_netlist, workdir, guess="offset"):
+def make_nodesets(block_netlist, workdir):
     workdir = Path(workdir)
     includes = [Path(block_netlist)]
 
     # tt from nothing, then ss and ff from tt, since gmin stepping from
     # nothing overflows the xhigh-poly model at ss and ff
-    spice.run(nodeset_deck(guess), "tt", workdir / "tt", includes)
+    spice.run(nodeset_deck(), "tt", workdir / "tt", includes)
     by_corner = {"tt": voltages_from_raw(workdir / "tt" / "nodesets.raw")}
     others = [corner for corner in GUESS_CORNERS if corner != "tt"]
     with ThreadPoolExecutor(len(others)) as pool:
-        runs = {corner: pool.submit(spice.run, nodeset_deck(guess, by_corner["tt"]), corner,
+        runs = {corner: pool.submit(spice.run, nodeset_deck(by_corner["tt"]), corner,
                                     workdir / corner, includes)
                 for corner in others}
         for corner, run in runs.items():
@@ -243,6 +247,12 @@ BENCHES = ("surface", "surface_supply", "settle", "offset", "offset_one", "reado
 # surface_supply: each case's hold and the ramp into it
 SUPPLY_HOLD = 1e-6
 SUPPLY_RAMP = 20e-9
+# offset and offset_one: from the offset state, the ramp into the bench's
+# state starts at start and lasts ramp; out is read at read and at before
+CARRY = {"start": 20e-9, "ramp": 100e-9, "before": 700e-9, "read": 800e-9}
+# readout_gain: the frequency of the AC run, far below the readout's
+# dominant pole, which lies near 1 kHz
+GAIN_FREQUENCY = 1.0
 
 
 def settle_edges():
@@ -267,7 +277,8 @@ def bench_context(sized=SIZED, nodesets=(), points_path=POINTS):
             "supply_cases": SUPPLY_CASES, "middle": MIDDLE, "low": LOW, "high": HIGH,
             "step": STEP, "band": SETTLE_BAND * STEP, "edges": settle_edges(),
             "window": EDGE_WINDOW, "rise": EDGE_RISE,
-            "hold": SUPPLY_HOLD, "ramp": SUPPLY_RAMP,
+            "hold": SUPPLY_HOLD, "ramp": SUPPLY_RAMP, "carry": CARRY,
+            "frequency": GAIN_FREQUENCY,
             "chip": [MIDDLE + y for y in model.CONSEQUENTS]}
 
 
@@ -292,7 +303,6 @@ def main(argv=None):
     one = sub.add_parser("nodesets", help="write the nodesets from the block at tt")
     one.add_argument("netlist")
     one.add_argument("out")
-    one.add_argument("--guess", choices=tuple(GUESSES), default="offset")
     one = sub.add_parser("bench", help="write one bench deck")
     one.add_argument("name", choices=BENCHES)
     one.add_argument("nodesets")
@@ -304,10 +314,9 @@ def main(argv=None):
             text = render_netlist(args.sized)
         elif args.what == "nodesets":
             out = Path(args.out)
-            lines = make_nodesets(args.netlist, out.parent / f"nodesets_{args.guess}",
-                                  args.guess)
+            lines = make_nodesets(args.netlist, out.parent / "nodesets")
             text = "* nodesets of the DEFUZZ block, written by daysizer.block from its " \
-                   f"operating points at tt, ss and ff in the {args.guess} state\n" + \
+                   "operating points at tt, ss and ff in the offset state\n" + \
                    "\n".join(lines) + "\n"
         else:
             context = bench_context(args.sized, read_nodesets(args.nodesets))

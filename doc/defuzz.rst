@@ -125,8 +125,20 @@ supply of their own, so that I(vdd) is the current into vdd and ``ibias``.
        edges, each judged over 1.5 us to 1% of 0.5 V, the largest printed
    * - offset
      - every activation at a ninth of full scale, every consequent at
-       0.9 V, and the same activations with the chip-test consequents
-       (spread), over the locked 40 samples
+       0.9 V, over the locked 40 samples; then a transient carries the
+       consequents in 100 ns to those of the chip test at the same
+       activations, and the spread of F is read 680 ns later, with its
+       change over the last 100 ns (``spread_drift_mv``)
+   * - offset_one
+     - design review case R1, 40 samples: from the offset state a
+       transient ramps c5 to full scale and the other activations to 0 in
+       100 ns, and out - 0.9 V is read 680 ns later, with its change over
+       the last 100 ns
+   * - readout_gain
+     - the readout alone, with the reference and a tap stage on ``out``:
+       a servo of ideal elements sets s+ - s- so that ``out`` sits at
+       1.4 V (then 0.9 V), and an AC run at 1 Hz, where the servo is open,
+       reads the gain from s+ - s- to ``out``
    * - surface_supply
      - case R2 with vdd at 1.62 V and at 1.98 V, carried through the nine
        cases by one transient, 1 us a case
@@ -138,8 +150,23 @@ reports as an error. The decks therefore start every operating point from
 the block's own operating point at the corner they run at
 (``build/benches/defuzz_nodesets.inc``, written by ``make benches`` from
 three ngspice runs), which takes 9 to 15 iterations. States far from the
-offset state are reached by a DC sweep (the spread) or a transient (case R2
-at the ends of the supply), not by a fresh operating point.
+offset state are reached by a transient (the spread, case R1 and case R2 at
+the ends of the supply), not by a fresh operating point. A DC sweep of the
+consequents in place of the spread's transient failed to converge on two of
+the 120 draws, at every step from 0.125 down to 0.025 of the way: on those
+draws a rule's replica window nearly closes (in ss sample 6 rule 4's replica
+has about 1 mV across it and its gate sits 0.18 V above the others), so
+Newton's method stalls, gmin stepping takes over and overflows the
+xhigh-poly model. A transient of the same draw settles without trouble.
+
+The readout of the transient was compared with the DC sweep on the 118
+draws where both ran (the clean clone of 4e685e6 and ``signoff sim`` of the
+offset bench on this design): the spread differs by at most 0.89 mV (ff
+sample 2), within ngspice's default tolerance at ``out`` (section 7).
+Case R1 by the transient reads -19.91 mV and -13.38 mV at tt samples 4 and 9,
+where operating points of that state gave -19.9 mV and -13.3 mV.
+The readout's gain by the servo and AC run reads 70.22 dB at ss, where a
+DC sweep of s+ over 8 mV in 10 uV steps on the same readout gave 70.3 dB.
 
 5 Results
 =========
@@ -333,16 +360,8 @@ takes up.
 7 Not done
 ==========
 
-- Case R1 (c5 alone at full scale, 40 samples) has its deck,
-  ``defuzz_offset_one``, with a first guess of its own, but on some draws
-  (seed 13 at tt) Newton's method still overflows the xhigh-poly model and
-  ngspice reports an error, so it is not in ``signoff``. Hand runs of seeds
-  4 and 9 at tt read -19.9 mV and -13.3 mV.
-- The readout's open-loop gain deck, ``defuzz_readout_gain``, took more than
-  5 minutes of CPU in its DC sweep at ss and is not in ``signoff``. The
-  sizer predicts 71.2 dB at ss with ``out`` at 1.4 V, and a hand run of the
-  same sweep on the readout with this load gave 70.3 dB (72.1 dB with a
-  load of 8/8 um), against the target of 70 dB.
+- The trim of the readout (issue's item 4, a feature) is not built, so no
+  trimmed offset row exists.
 - The planted fault of the doubled pass W of rule 9 is not built; the
   surface bench prints its clean two-rule figure.
 - ngspice's default relative tolerance (1e-3) allows about 0.3 mV on the

@@ -288,9 +288,10 @@ pending rows of those benches stand until they are built.
      - The offset bench adds a 40-sample run with c5 alone at full scale as a
        project row, and the datasheet scales the offset with how the
        activation is distributed, not only with its sum.
-     - The deck ``offset_one`` is built but not in ``signoff``: some draws
-       overflow the xhigh-poly model (DEFUZZ assembled schematic note,
-       section 7), so the case stands open.
+     - Built: the ``offset_one`` bench, stretch row ``offset_one`` (3 sigma
+       of 40 samples at tt, ss and ff, held to the specification's offset
+       limit), reached from the offset state by a transient. It misses
+       (DEFUZZ assembled schematic note, section 5).
    * - R2
      - A netlist writer that swaps c6 with c8 (or c3 with c7) passes LVS and
        every planned bench, because those consequents are equal on the
@@ -594,14 +595,18 @@ runs that its section 6 names.
        the first guess, falls to gmin stepping, which overflows the voltage
        coefficient of the xhigh-poly resistors in the tap stages. ngspice
        prints an error, and ``signoff`` voids the run (11 of 120 offset
-       runs, all at ff, and the R2 cases at 1.62 V from the corner's guess).
+       runs, all at ff, and the R2 cases at 1.62 V from the corner's guess;
+       later 2 of 120 in the spread's DC sweep, at ss samples 6 and 24,
+       where a rule's replica window nearly closes).
      - high
      - Every deck starts from the block's operating point at the corner it
-       runs at (tt, ss or ff, found when the decks are written). The spread
-       is reached by a DC sweep from the offset state, and the R2 cases at
-       the supply's ends by one transient. Case R1 still voids some draws.
+       runs at (tt, ss or ff, found when the decks are written). The spread,
+       case R1 and the R2 cases at the supply's ends are reached from the
+       offset state by transients, each read with its drift over the last
+       100 ns.
      - ``offset`` and ``offset_one`` at tt, ss and ff with 40 samples each,
-       and ``surface_supply``; ``tests/test_block.py`` holds the guesses.
+       and ``surface_supply``; ``tests/test_block.py`` holds the guesses
+       and works the transient reads by hand on a lagging stand-in.
    * - 32
      - The readout's output source, a mirror of the tap stage's bias finger,
        leaves saturation with ``out`` at 1.4 V and 1.62 V; the readout's gain

@@ -177,6 +177,71 @@ def test_supply_cases_read_each_case_at_its_supply():
 
 
 # ----------------------------------------------------------------------------
+# Offset and R1 decks on a lagging stand-in, worked by hand
+# ----------------------------------------------------------------------------
+
+def lag_residue(amplitude, at):
+    """What is left at time at of a ramp of amplitude seen through the stand-in's lag."""
+    tau, carry = 100e-9, block.CARRY
+    end = carry["start"] + carry["ramp"]
+    return amplitude * tau / carry["ramp"] * (1 - math.exp(-carry["ramp"] / tau)) * \
+        math.exp(-(at - end) / tau)
+
+
+def test_offset_and_spread_on_lag_standin(tmp_path):
+    deck = block.render_bench("offset", block.bench_context(SIZED))
+    found = spice.run(deck, "tt", tmp_path / "run", includes=[CASES / "defuzz_lag.spice"])
+    # out = y9 + 2 mV: 0.902 V in the offset state, 1.402 V with the chip-test
+    # consequents (y9 = 1.4 V), whose mean is 0.9 V
+    assert block.MIDDLE + model.CONSEQUENTS[8] == pytest.approx(1.4)
+    assert found["offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    read, before = block.CARRY["read"], block.CARRY["before"]
+    assert found["spread_mv"] == pytest.approx(502.0 - lag_residue(500.0, read), abs=0.02)
+    drift = lag_residue(500.0, before) - lag_residue(500.0, read)
+    assert 0.3 < drift < 1.0
+    assert found["spread_drift_mv"] == pytest.approx(drift, abs=0.02)
+
+
+def test_case_r1_on_lag_standin(tmp_path):
+    deck = block.render_bench("offset_one", block.bench_context(SIZED))
+    found = spice.run(deck, "tt", tmp_path / "run", includes=[CASES / "defuzz_lag.spice"])
+    # c5 goes from a ninth of full scale to full scale: out rises by 0.02 V
+    # times 8/9 V above 0.902 V; the other pins go to 0 and do not count
+    rise = 20.0 * 8 / 9
+    assert found["offset_c5_mv"] == pytest.approx(2.0 + rise - lag_residue(rise, block.CARRY["read"]),
+                                                  abs=0.01)
+    assert found["offset_c5_drift_mv"] == pytest.approx(
+        lag_residue(rise, block.CARRY["before"]) - lag_residue(rise, block.CARRY["read"]), abs=0.005)
+
+
+def test_offset_decks_start_at_the_offset_state():
+    context = block.bench_context(SIZED)
+    ninth = "%.6e" % (context["full"] / 9)
+    for name in ("offset", "offset_one"):
+        deck = block.render_bench(name, context)
+        assert len(re.findall(r"^\.nodeset ", deck, re.M)) == len(context["nodesets"])
+        for i in block.RULES:
+            wave = re.search(rf"^IA{i}\s+vdda\s+c{i}\s+(.*)$", deck, re.M).group(1)
+            first = wave.removeprefix("pwl(").split()[1] if wave.startswith("pwl(") else wave
+            assert first == ninth, (name, i, wave)
+    assert re.search(r"^VK\s+k\s+0\s+pwl\(0 0 20n 0 120n 1\)$",
+                     block.render_bench("offset", context), re.M)
+
+
+@pytest.mark.parametrize("gain", [3000, -3000])
+def test_readout_gain_deck_on_standin(tmp_path, gain):
+    deck = block.render_bench("readout_gain", block.bench_context(SIZED))
+    deck = deck.replace(".control", f".param gain = {gain}\n.control", 1)
+    found = spice.run(deck, "tt", tmp_path / "run", includes=[CASES / "readout_standin.spice"])
+    # out = 0.9 V + gain * (s+ - s- - 0.2 mV), held at 1.4 V and at 0.9 V
+    assert found["gain_db"] == pytest.approx(20 * math.log10(3000), abs=0.01)
+    assert found["gain_middle_db"] == pytest.approx(20 * math.log10(3000), abs=0.01)
+    assert found["gain_out_v"] == pytest.approx(1.4, abs=1e-5)
+    assert found["gain_middle_out_v"] == pytest.approx(0.9, abs=1e-5)
+    assert found["input_offset_mv"] == pytest.approx(0.2 + 500.0 / gain, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
 # Netlist and nodesets
 # ----------------------------------------------------------------------------
 
