@@ -140,23 +140,15 @@ NODESET = re.compile(r"^\.nodeset v\(([\w.]+)\)=(-?\d+(\.\d+)?|\{[-\d.e+ ?:<>()v
 GUESS_CORNERS = ("tt", "ss", "ff")
 
 
-# the state whose operating point seeds every bench: each activation at a
-# ninth of full scale and each consequent at the middle level
-GUESS_SHARES = [1 / 9] * 9
-
-
-def nodeset_deck(start=(), bias_current=None):
+def nodeset_deck(start=(), sized=SIZED):
     """Deck of the offset state that writes every node of the block, from a guess."""
-    if bias_current is None:
-        bias_current = cells.load("readout", SIZED / "readout.json")["operating"]["bias_current"]
-    if not (isinstance(bias_current, (int, float)) and math.isfinite(bias_current)
-            and bias_current > 0):
-        raise BlockError(f"bias current must be a positive number, found {bias_current!r}")
-    full = cells.load("rule", SIZED / "rule.json")["operating"]["full_scale"]
+    sized = Path(sized)
+    full = cells.load("rule", sized / "rule.json")["operating"]["full_scale"]
+    bias = cells.load("readout", sized / "readout.json")["operating"]["bias_current"]
     lines = ["* defuzz nodesets: the offset state", ".option itl1=400",
-             "Vdd vdd 0 {vdd}", "Vdda vdda 0 {vdd}", f"IB vdd ibias {bias_current:.6e}"]
-    for i, share in zip(RULES, GUESS_SHARES):
-        lines.append(f"IA{i} vdda c{i} {share * full:.6e}")
+             "Vdd vdd 0 {vdd}", "Vdda vdda 0 {vdd}", f"IB vdd ibias {bias}"]
+    for i in RULES:
+        lines.append(f"IA{i} vdda c{i} {full / 9:.6e}")
         lines.append(f"VY{i} y{i} 0 {MIDDLE}")
     lines.append("XD " + " ".join(PINS[:-2]) + " vdd 0 defuzz")
     lines += [f".nodeset {name}={value:.4f}" for name, value in dict(start).items()]

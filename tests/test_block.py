@@ -228,6 +228,15 @@ def test_offset_decks_start_at_the_offset_state():
                      block.render_bench("offset", context), re.M)
 
 
+def test_nodeset_deck_sets_the_offset_state():
+    deck = block.nodeset_deck()
+    offset = block.render_bench("offset", block.bench_context(SIZED))
+    for line in (r"^IB\s+vdd\s+ibias\s+(\S+)$", *(rf"^IA{i}\s+vdda\s+c{i}\s+(\S+)$" for i in block.RULES)):
+        ours, theirs = (re.search(line, text, re.M).group(1) for text in (deck, offset))
+        assert float(ours) == pytest.approx(float(theirs), rel=1e-6), line
+    assert re.findall(r"^VY\d\s+y\d\s+0\s+(\S+)$", deck, re.M) == [str(block.MIDDLE)] * 9
+
+
 @pytest.mark.parametrize("gain", [3000, -3000])
 def test_readout_gain_deck_on_standin(tmp_path, gain):
     deck = block.render_bench("readout_gain", block.bench_context(SIZED))
