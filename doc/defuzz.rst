@@ -173,8 +173,10 @@ DC sweep of s+ over 8 mV in 10 uV steps on the same readout gave 70.3 dB.
 
 The table below gives the binding rows on the schematic at tt, ss and ff,
 from ``signoff run signoff/defuzz.toml`` in ``.ci/run`` on a clean clone of
-4e685e6 (2,501 s). The layout rows stay in ``signoff/pending`` until DEFUZZ is drawn.
-The margin is the limit less the worst corner.
+523ccf0 (2,637 s). The layout rows stay in ``signoff/pending`` until DEFUZZ
+is drawn. The margin is the limit less the worst corner. For the offset,
+signoff judges the mean plus 3 sigma of the 40 samples against the
+specification's limit.
 
 .. list-table::
    :header-rows: 1
@@ -204,12 +206,12 @@ The margin is the limit less the worst corner.
      - 168
      - 100
      - -107
-   * - offset, 3 sigma over 40 samples (mV)
-     - 70.9
-     - 71.4 (38)
-     - 70.3
+   * - offset, mean + 3 sigma over 40 samples (mV)
+     - 66.9
+     - 69.0
+     - 65.9
      - 15
-     - -56.4
+     - -54.0
 
 The project's own rows on the same runs are below. They gate nothing.
 
@@ -262,17 +264,38 @@ The project's own rows on the same runs are below. They gate nothing.
      - -0.3
      - -0.1
      - +/-15
-   * - spread of F, 3 sigma over 40 samples (mV)
-     - 137
-     - 179 (38)
-     - 134
+   * - spread of F, mean + 3 sigma over 40 samples (mV)
+     - 140.5
+     - 182.9
+     - 138.5
      - 20
+   * - largest drift of the spread's read over its last 100 ns (mV)
+     - 0.10
+     - 0.29
+     - 0.05
+     - 0.5
+   * - case R1, c5 alone at full scale, mean + 3 sigma over 40 samples (mV)
+     - 87.1
+     - 88.3
+     - 84.4
+     - 15
+   * - largest drift of case R1's read over its last 100 ns (mV)
+     - 0.26
+     - 0.16
+     - 0.28
+     - 0.5
+   * - readout's open-loop gain with ``out`` at 1.4 V (dB)
+     - 74.9
+     - 70.2
+     - 76.8
+     - at least 70 at ss
 
-signoff judges no figure of the offset row: two of the 120 runs (ss samples
-6 and 24) end with ngspice's overflow error of the xhigh-poly model and are
-void, so the row stands as an error. The figures above are 3 sigma of the
-runs that gave a value, read from the same run's logs, with the count where
-it is not 40. The surface, supply and settling rows are judged by signoff.
+Every figure above is judged by signoff, and every one of the 120 runs of
+each mismatch bench gave a value. The offsets are signed, and their means lie
+near -4 mV, so the mean less 3 sigma reaches -74.9 mV, -76.3 mV and -74.7 mV
+at tt, ss and ff. Case R1 carries the offsets of one rule and its tap stage
+unaveraged, and its sigma is 28 mV to 29 mV against 23 mV to 24 mV for the
+offset state.
 
 The surface error peaks at (0.3, 0.2) and (-0.3, -0.2), where rules below a
 tenth of full scale weigh in weak inversion, as in the rule cell note's
