@@ -63,3 +63,16 @@ end
 {%- endfor %}
 echo "settling_ns = $settling"
 {%- endmacro %}
+
+{#- the transient that carries the block from the offset state into a
+    bench's state; it reads out into NAME at carry.read and NAME_before at
+    carry.before, and prints NAME_drift_mv as their difference #}
+{%- macro carry_start() %}{{ "%gn" | format(carry.start * 1e9) }}{% endmacro %}
+{%- macro carry_done() %}{{ "%gn" | format((carry.start + carry.ramp) * 1e9) }}{% endmacro %}
+{%- macro carry_read(name, drift) %}
+tran 1n {{ "%gn" | format(carry.read * 1e9) }} 0 5n
+meas tran {{ name }} find v(out) at={{ "%gn" | format(carry.read * 1e9) }}
+meas tran {{ name }}_before find v(out) at={{ "%gn" | format(carry.before * 1e9) }}
+let value = abs({{ name }} - {{ name }}_before) * 1e3
+echo "{{ drift }} = $&value"
+{%- endmacro %}

@@ -1,5 +1,5 @@
 * {{ banner }}
-{%- from "_defuzz_common.j2" import block with context %}
+{%- from "_defuzz_common.j2" import block, carry_start, carry_done, carry_read with context %}
 * Offset state of architecture section 10: every activation at a ninth of
 * full scale (one full rule in total), every consequent at {{ middle }} V, and
 * out - {{ middle }} V at the operating point.
@@ -16,9 +16,7 @@
 {%- set _ = waves.update({i: "%.6e" | format(full / 9)}) %}
 {%- endfor %}
 {%- set mean = chip | sum / 9 %}
-{%- set start = "%gn" | format(carry.start * 1e9) %}
-{%- set done = "%gn" | format((carry.start + carry.ramp) * 1e9) %}
-{{ block(waves=waves, slopes=slopes, vk="pwl(0 0 " ~ start ~ " 0 " ~ done ~ " 1)") }}
+{{ block(waves=waves, slopes=slopes, vk="pwl(0 0 " ~ carry_start() ~ " 0 " ~ carry_done() ~ " 1)") }}
 
 .control
 op
@@ -26,12 +24,8 @@ let value = (v(out) - {{ middle }}) * 1e3
 echo "offset_mv = $&value"
 let value = -i(vdd) * 1e6
 echo "offset_supply_ua = $&value"
-tran 1n {{ "%gn" | format(carry.read * 1e9) }} 0 5n
-meas tran chip find v(out) at={{ "%gn" | format(carry.read * 1e9) }}
-meas tran chip_before find v(out) at={{ "%gn" | format(carry.before * 1e9) }}
+{{- carry_read("chip", "spread_drift_mv") }}
 let value = (chip - {{ "%.6f" | format(mean) }}) * 1e3
 echo "spread_mv = $&value"
-let value = abs(chip - chip_before) * 1e3
-echo "spread_drift_mv = $&value"
 .endc
 .end

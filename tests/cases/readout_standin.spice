@@ -1,10 +1,10 @@
 * readout_standin.spice    ideal stand-ins of the readout, the reference and
 * the tap stage, for the readout_gain deck
 * Written for tests/test_block.py, never signed off. The readout's out is
-* 0.9 V + GAIN * (v(sp) - v(sm) - 0.2 mV) + GAIN * (v(fm) - v(fp)), with GAIN
-* a parameter; the reference holds vcm at 0.3 V and its other outputs on
-* resistors; the tap stage is a 100 kOhm load on y.
-.param gain = 3000
+* 0.9 V + gain * (v(sp) - v(sm) - 0.2 mV) + gain * (v(fm) - v(fp)), with
+* gain a parameter that the test sets in the deck. The reference holds vcm
+* at 0.3 V and its other outputs on resistors, and the tap stage is a
+* 100 kOhm load on y.
 .subckt readout sp sm fp fm out vbp ibias vdd vss
 Bo out vss V = 0.9 + gain * (v(sp) - v(sm) - 0.2m) + gain * (v(fm) - v(fp))
 RI ibias vss 100k
