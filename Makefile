@@ -22,7 +22,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_PARTS  := tap rule readout
 BLOCK        := build/netlist/defuzz.spice
 NODESETS     := build/benches/defuzz_nodesets.inc
-BLOCK_BENCHES := surface surface_supply settle offset offset_one readout_gain
+BLOCK_BENCHES := surface surface_supply settle offset offset_one readout_gain ringing
 BLOCK_DECKS  := $(BLOCK_BENCHES:%=build/benches/defuzz_%.sp)
 SURFACE  := tests/cases/surface_points.csv
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)

@@ -235,7 +235,8 @@ def read_nodesets(path):
 # Benches
 # ----------------------------------------------------------------------------
 
-BENCHES = ("surface", "surface_supply", "settle", "offset", "offset_one", "readout_gain")
+BENCHES = ("surface", "surface_supply", "settle", "offset", "offset_one", "readout_gain",
+           "ringing")
 # surface_supply: each case's hold and the ramp into it
 SUPPLY_HOLD = 1e-6
 SUPPLY_RAMP = 20e-9
@@ -245,6 +246,11 @@ CARRY = {"start": 20e-9, "ramp": 100e-9, "before": 700e-9, "read": 800e-9}
 # readout_gain: the frequency of the AC run, far below the readout's
 # dominant pole, which lies near 1 kHz
 GAIN_FREQUENCY = 1.0
+# ringing: after the carry into c9 alone at full scale, c9 steps at step to
+# share of full scale in EDGE_RISE; out is read from before to step and over
+# the window that ends at stop
+RINGING = {"before": 200e-9, "step": 300e-9, "share": 0.95, "window": 1e-6, "stop": 2.3e-6,
+           "max_step": 0.2e-9}
 
 
 def settle_edges():
@@ -270,7 +276,7 @@ def bench_context(sized=SIZED, nodesets=(), points_path=POINTS):
             "step": STEP, "band": SETTLE_BAND * STEP, "edges": settle_edges(),
             "window": EDGE_WINDOW, "rise": EDGE_RISE,
             "hold": SUPPLY_HOLD, "ramp": SUPPLY_RAMP, "carry": CARRY,
-            "frequency": GAIN_FREQUENCY,
+            "frequency": GAIN_FREQUENCY, "ringing": RINGING,
             "chip": [MIDDLE + y for y in model.CONSEQUENTS]}
 
 

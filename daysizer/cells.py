@@ -73,9 +73,11 @@ CELLS = {
     },
     "tap": {
         "groups": ("nbias", "pbias", "pair", "load", "driver", "tail", "source", "fb_tail",
-                   "fb_load"),
+                   "fb_load", "readout_pair"),
         "operating": ("bias_current", "alpha", "vcm", "vr", "load", "gate_load", "resistor_w",
                       "tap_w", "unit_l", "units", "string_w", "cc_side", "rz_l", "cf_side",
+                      "copy_plus_cc_side", "copy_plus_rz_l", "copy_minus_cc_side",
+                      "copy_minus_rz_l", "readout_current",
                       "string_vb_l", "string_rlo_l", "string_vcm_l", "string_rhi_l",
                       "string_vp_l", "string_top_l"),
     },

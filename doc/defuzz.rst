@@ -92,10 +92,62 @@ The readout is sized by ``daysizer.sizer.readout`` from
 
 The output source has its own diode with wide fingers, because the tap
 stage's bias finger leaves it out of saturation with ``out`` at 1.4 V and
-1.62 V, where the readout's gain fell to 57 dB. The copy of the tap stage
-in the loop runs its level amplifiers' first stage at four times the tail
-current (``readout_scale`` of the tap stage's targets), because the copy's
-lag of about 40 ns at ss rang the readout's loop (section 6).
+1.62 V, where the readout's gain fell to 57 dB.
+
+The copy of the tap stage in the loop runs its level amplifiers' first stage
+at four times the tail current (``readout_scale`` of the tap stage's
+targets), because a plain copy lagged ``out`` by about 40 ns at ss and rang
+the readout's loop (section 6). Each of its two amplifiers drives one gate
+of a readout pair (about 70 fF) and has its own Miller capacitor and zero
+resistor, sized by the tap sizer from its own gm1 and gm6 (``[copy]`` of
+the tap stage's targets). The follower of y+ (``tapampf``) closes its loop
+in full and takes a 13.84 um capacitor with a zero resistor of 3 / gm6; the
+inverting stage of y- (``tapampfm``) returns two thirds of its output at
+high frequency and takes 10.74 um with 4.5 / gm6. With the tap's own
+compensation (7.77 um, 5 / gm6) the follower had no margin and oscillated
+at 31 MHz at ss, 1.62 V, -40 C.
+
+The loops of the copy are checked by the tap study (``tap_copy_loop``):
+each is broken at its amplifier by voltage and current injection, with the
+reference, the readout, its 1 pF load and the outer loop through the copy
+all real and ``out`` held at 1.4 V by ideal sources on s+ and s-. The table
+below gives the run of ``python3 -m daysizer.study.tap`` on this design,
+beside the sizer's prediction. The study holds the copy to 45 deg, below the
+tap's 60 deg, because a slower copy slows the readout (section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13
+
+   * - loop of the copy, out at 1.4 V
+     - tt
+     - ss
+     - ff
+     - ss, -40 C
+   * - follower of y+: crossing (MHz) / margin (deg)
+     - 13.9 / 62
+     - 11.4 / 71
+     - 17.9 / 50
+     - 14.8 / 70
+   * - the same, predicted by the sizer
+     - 17.9 / 58
+     - 14.5 / 69
+     - 22.3 / 46
+     - 19.6 / 61
+   * - inverting stage of y-: crossing (MHz) / margin (deg)
+     - 11.8 / 83
+     - 9.6 / 86
+     - 16.6 / 79
+     - 13.5 / 80
+   * - the same, predicted by the sizer
+     - 12.6 / 62
+     - 10.4 / 69
+     - 15.6 / 53
+     - 13.5 / 70
+
+The sizer reads the inverting stage's margin 17 deg to 26 deg below the
+bench at tt, ss and ff, and the cause is not found. The study lists these
+three rows as known misses.
 
 4 Benches
 =========
@@ -142,6 +194,13 @@ supply of their own, so that I(vdd) is the current into vdd and ``ibias``.
    * - surface_supply
      - case R2 with vdd at 1.62 V and at 1.98 V, carried through the nine
        cases by one transient, 1 us a case
+   * - ringing
+     - at ss, 1.62 V and -40 C only (row ``ringing_cold``): from the
+       offset state a transient carries c9 to full scale and the other
+       activations to 0 with the chip-test consequents (y9 = 1.4 V); at
+       300 ns c9 steps to 0.95 of full scale in 1 ns, and the
+       peak-to-peak of ``out`` over 1.3 us to 2.3 us is read, with a
+       bound of 5 mV (1% of 0.5 V)
 
 An operating point of the block takes about 2,000 Newton iterations from
 nothing, and a gmin step on a mismatch draw overflows the voltage
@@ -173,8 +232,12 @@ DC sweep of s+ over 8 mV in 10 uV steps on the same readout gave 70.3 dB.
 
 The table below gives the binding rows on the schematic at tt, ss and ff,
 from ``signoff run signoff/defuzz.toml`` in ``.ci/run`` on a clean clone of
-523ccf0 (2,637 s). The layout rows stay in ``signoff/pending`` until DEFUZZ
-is drawn. The margin is the limit less the worst corner. For the offset,
+523ccf0 (2,637 s), except the settling row, which is from ``signoff sim
+signoff/defuzz.toml settle --schematic`` on this design with the copy's own
+compensation (section 3). The other benches hold DC states or reads long
+after their transients, which the copy's compensation does not move, and
+they were not run again on this design. The layout rows stay in
+``signoff/pending`` until DEFUZZ is drawn. The margin is the limit less the worst corner. For the offset,
 signoff judges the mean plus 3 sigma of the 40 samples against the
 specification's limit.
 
@@ -201,11 +264,11 @@ specification's limit.
      - 200
      - 27.3
    * - settling, worst of four edges (ns)
-     - 177
-     - 207
-     - 168
+     - 245
+     - 222
+     - 197
      - 100
-     - -107
+     - -145
    * - offset, mean + 3 sigma over 40 samples (mV)
      - 66.9
      - 69.0
@@ -327,7 +390,7 @@ figure of section 5.
    * - crossing 3 MHz, zero 6 / gm, load 4/4 um
      - 348
      - 255
-   * - the same with the copy at four times the tail current (final)
+   * - the same with the copy at four times the tail current
      - 207
      - 177
    * - the same with the copy's resistors at a quarter of their value
@@ -337,6 +400,10 @@ figure of section 5.
        Miller capacitor (8.2 um side)
      - 344
      - 396
+   * - the copy with its own compensation, stable at every corner and at
+       ss, -40 C (final)
+     - 222
+     - 245
 
 The rules settle within about 40 ns of a step at ss (s+ - s- in the settle
 bench), so the readout's loop sets the figure. Its crossing must stay
@@ -382,6 +449,23 @@ takes up.
 
 7 Not done
 ==========
+
+- DEFUZZ oscillates at ss, 1.62 V, -40 C. The row ``ringing_cold`` reads
+  14.5 mV against 5 mV (``signoff sim`` of the ringing bench on this
+  design), where it read 148.6 mV with the tap's compensation in the copy.
+  The oscillation is at 33 MHz and lives on ``rhi``: in a hand run of the
+  same state ``rhi`` swings 153 mV and c9 0.76 V peak to peak, and with
+  ``rloref`` and ``rhiref`` from ideal sources ``rhi`` still swings 267 mV.
+  It is the level loop of ``rhi`` in the servo bias with the rules, rule 9
+  at full scale, which no bench checks. It was there before the copy was
+  mended (270 mV on ``rhi`` in the same run of the earlier netlist), and it
+  is not mended.
+- The surface bench at ss, 1.62 V, -40 C, from an operating point of the
+  offset state found at that crossing, reads 22.9 mV at (0.2, 0.3) against
+  20 mV, with a supply of 164.1 uA and case R2 at 18.0 mV. These are
+  operating points of a block that oscillates at that crossing, and the
+  miss is not mended. The crossings at ff, 1.62 V, 85 C and with passives
+  against transistors are not run.
 
 - The trim of the readout (issue's item 4, a feature) is not built, so no
   trimmed offset row exists.

@@ -615,3 +615,10 @@ runs that its section 6 names.
      - The output source mirrors a weak-inversion diode of its own with wide
        fingers, fed by a copy of the ibias diode.
      - ``readout_gain`` at ss, stretch row ``readout_gain``.
+   * - 33
+     - The copy's amplifiers repeat the tap's compensation at four times its
+       current; its follower oscillates at 31 MHz at ss, 1.62 V, -40 C.
+     - high
+     - Their own Miller capacitors and zero resistors, sized by the tap
+       sizer.
+     - Tap study; ``ringing_cold``.

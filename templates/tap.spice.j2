@@ -7,6 +7,26 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} sky130_fd_pr__{{ dev.
 {%- macro resistor(name, a, b, width, length) -%}
 X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_xhigh_po W={{ width }} L={{ length }}
 {%- endmacro %}
+{%- macro amplifier(name, tail, load, cc_side, rz_l) %}
+.subckt {{ name }} inp inn out vbp vdd vss
+
+* pair in its own well on the common source
+{{ mos("MT",  tail,   "src", "vbp", "vdd", "vdd") }}
+{{ mos("MP1", d.pair, "da",  "inn", "src", "src") }}
+{{ mos("MP2", d.pair, "o1",  "inp", "src", "src") }}
+{{ mos("ML1", load,   "da",  "da",  "vss", "vss") }}
+{{ mos("ML2", load,   "o1",  "da",  "vss", "vss") }}
+
+* output stage
+{{ mos("MD", d.driver, "out", "o1",  "vss", "vss") }}
+{{ mos("MS", d.source, "out", "vbp", "vdd", "vdd") }}
+
+* Miller compensation with its zero resistor
+XCC o1 oz sky130_fd_pr__cap_mim_m3_1 W={{ cc_side }} L={{ cc_side }}
+{{ resistor("RZ", "oz", "out", o.resistor_w, rz_l) }}
+
+.ends {{ name }}
+{%- endmacro %}
 {%- macro chain(name, start, end, count) -%}
 {%- for index in range(count | int) %}
 {{ resistor(name ~ index, start if loop.first else name | lower ~ index, end if loop.last else name | lower ~ (index + 1), o.tap_w, o.unit_l) }}
@@ -17,24 +37,7 @@ X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_xhigh_po W={{ width }} L={{ le
 * Level amplifier, inn on the diode side of the mirror
 * ----------------------------------------------------------------------------
 
-.subckt tapamp inp inn out vbp vdd vss
-
-* pair in its own well on the common source
-{{ mos("MT",  d.tail, "src", "vbp", "vdd", "vdd") }}
-{{ mos("MP1", d.pair, "da",  "inn", "src", "src") }}
-{{ mos("MP2", d.pair, "o1",  "inp", "src", "src") }}
-{{ mos("ML1", d.load, "da",  "da",  "vss", "vss") }}
-{{ mos("ML2", d.load, "o1",  "da",  "vss", "vss") }}
-
-* output stage
-{{ mos("MD", d.driver, "out", "o1",  "vss", "vss") }}
-{{ mos("MS", d.source, "out", "vbp", "vdd", "vdd") }}
-
-* Miller compensation with its zero resistor
-XCC o1 oz sky130_fd_pr__cap_mim_m3_1 W={{ o.cc_side }} L={{ o.cc_side }}
-{{ resistor("RZ", "oz", "out", o.resistor_w, o.rz_l) }}
-
-.ends tapamp
+{{- amplifier("tapamp", d.tail, d.load, o.cc_side, o.rz_l) }}
 
 * ----------------------------------------------------------------------------
 * Tap stage of one rule, yp = alpha y + (1 - alpha) vb, ym = (1 + alpha) vp - alpha y
@@ -57,32 +60,16 @@ XAM vp nm ym vbp vdd vss tapamp
 .ends tap
 
 * ----------------------------------------------------------------------------
-* The same level amplifier with its first stage at readout_scale times the
-* tail current, for the copy of the tap stage inside the readout's loop
+* Level amplifiers of the copy of the tap stage inside the readout's loop: the
+* first stage at readout_scale times the tail current, and a compensation of
+* their own for each use
 * ----------------------------------------------------------------------------
-
-.subckt tapampf inp inn out vbp vdd vss
-
-* pair in its own well on the common source
-{{ mos("MT",  d.fb_tail, "src", "vbp", "vdd", "vdd") }}
-{{ mos("MP1", d.pair, "da",  "inn", "src", "src") }}
-{{ mos("MP2", d.pair, "o1",  "inp", "src", "src") }}
-{{ mos("ML1", d.fb_load, "da",  "da",  "vss", "vss") }}
-{{ mos("ML2", d.fb_load, "o1",  "da",  "vss", "vss") }}
-
-* output stage
-{{ mos("MD", d.driver, "out", "o1",  "vss", "vss") }}
-{{ mos("MS", d.source, "out", "vbp", "vdd", "vdd") }}
-
-* Miller compensation with its zero resistor
-XCC o1 oz sky130_fd_pr__cap_mim_m3_1 W={{ o.cc_side }} L={{ o.cc_side }}
-{{ resistor("RZ", "oz", "out", o.resistor_w, o.rz_l) }}
-
-.ends tapampf
+{{ amplifier("tapampf", d.fb_tail, d.fb_load, o.copy_plus_cc_side, o.copy_plus_rz_l) }}
+{{ amplifier("tapampfm", d.fb_tail, d.fb_load, o.copy_minus_cc_side, o.copy_minus_rz_l) }}
 
 * ----------------------------------------------------------------------------
 * Copy of the tap stage in the readout's loop: the same divider, inverting
-* stage and levels, on the faster level amplifier
+* stage and levels, on the copy's level amplifiers
 * ----------------------------------------------------------------------------
 
 .subckt tapf y yp ym vb vp vbp vdd vss
@@ -97,7 +84,7 @@ XAP tp yp yp vbp vdd vss tapampf
 {{- chain("RIN", "y", "nm", o.units) }}
 {{- chain("RFB", "nm", "ym", 1) }}
 XCF nm ym sky130_fd_pr__cap_mim_m3_1 W={{ o.cf_side }} L={{ o.cf_side }}
-XAM vp nm ym vbp vdd vss tapampf
+XAM vp nm ym vbp vdd vss tapampfm
 
 .ends tapf
 

@@ -5,6 +5,7 @@
 import math
 import re
 import struct
+import tomllib
 
 import jinja2
 import pytest
@@ -214,10 +215,10 @@ def test_case_r1_on_lag_standin(tmp_path):
         lag_residue(rise, block.CARRY["before"]) - lag_residue(rise, block.CARRY["read"]), abs=0.005)
 
 
-def test_offset_decks_start_at_the_offset_state():
+def test_carried_decks_start_at_the_offset_state():
     context = block.bench_context(SIZED)
     ninth = "%.6e" % (context["full"] / 9)
-    for name in ("offset", "offset_one"):
+    for name in ("offset", "offset_one", "ringing"):
         deck = block.render_bench(name, context)
         assert len(re.findall(r"^\.nodeset ", deck, re.M)) == len(context["nodesets"])
         for i in block.RULES:
@@ -248,6 +249,96 @@ def test_readout_gain_deck_on_standin(tmp_path, gain):
     assert found["gain_out_v"] == pytest.approx(1.4, abs=1e-5)
     assert found["gain_middle_out_v"] == pytest.approx(0.9, abs=1e-5)
     assert found["input_offset_mv"] == pytest.approx(0.2 + 500.0 / gain, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Ringing deck on a ringing stand-in, worked by hand
+# ----------------------------------------------------------------------------
+
+def ringing_row():
+    rows = tomllib.loads((ROOT / "signoff" / "defuzz.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == "ringing_cold")
+
+
+def ringing_on_standin(workdir, swing, creep=0.0, standin=CASES / "defuzz_ringing.spice"):
+    deck = block.render_bench("ringing", block.bench_context(SIZED))
+    deck = deck.replace(".control", f".param swing = {swing} creep = {creep}\n.control", 1)
+    return spice.run(deck, "ss", workdir, includes=[standin], temp=-40)
+
+
+def pwl_points(wave):
+    values = wave.removeprefix("pwl(").removesuffix(")").split()
+    times = [float(value[:-1]) * 1e-9 if value.endswith("n") else float(value)
+             for value in values[0::2]]
+    return times, [float(value) for value in values[1::2]]
+
+
+def test_ringing_row_is_the_cold_crossing():
+    row = ringing_row()
+    assert row["figure"] == "ringing.out_pp_mv"
+    assert row["max"] == 5 and "min" not in row and not row.get("stretch", False)
+    assert row["corners"] == ["ss"] and row["at"] == {"temp": [-40]}
+
+
+@pytest.mark.parametrize("swing, reading", [(0.02, 40.0), (0.0026, 5.2), (0.0, 0.0)])
+def test_ringing_on_standin(tmp_path, swing, reading):
+    found = ringing_on_standin(tmp_path / "run", swing)
+    # a sine of amplitude swing reads twice swing peak to peak, before and
+    # after the step; out is 1.39 V with c9 at full scale and 5 mV lower at
+    # 0.95 of it
+    assert found["out_pp_mv"] == pytest.approx(reading, abs=0.01)
+    assert found["before_pp_mv"] == pytest.approx(reading, abs=0.01)
+    assert found["out_mean_v"] == pytest.approx(1.385, abs=1e-5)
+    assert found["before_mean_v"] == pytest.approx(1.39, abs=1e-5)
+    assert found["out_drift_mv"] == pytest.approx(0.0, abs=0.01)
+    # 2.6 mV of swing is just past the row's bound, a steady out well inside
+    assert (found["out_pp_mv"] > ringing_row()["max"]) == (swing > 0)
+
+
+def test_ringing_creep_on_standin(tmp_path):
+    # 1.5 mV a microsecond reads in full over the 1 us window, inside the
+    # bound without any ringing, and out_drift_mv shows it
+    found = ringing_on_standin(tmp_path / "run", 0.0, creep=1500.0)
+    assert found["out_pp_mv"] == pytest.approx(1.5, abs=0.01)
+    assert found["out_drift_mv"] == pytest.approx(1.5, abs=0.01)
+    assert found["out_mean_v"] == pytest.approx(1.385 + 1500.0 * 1.8e-6, abs=1e-5)
+    assert found["out_pp_mv"] < ringing_row()["max"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_ringing_on_missing_or_garbled_standin_fails(tmp_path, damage):
+    standin = tmp_path / "defuzz.spice"
+    if damage == "garbled":
+        text = (CASES / "defuzz_ringing.spice").read_text()
+        standin.write_text(text.replace("V = 1.39", "V = (1.39"))
+    with pytest.raises(spice.SpiceError):
+        ringing_on_standin(tmp_path / "run", 0.02, standin=standin)
+
+
+def test_ringing_deck_steps_c9_after_the_carry():
+    context = block.bench_context(SIZED)
+    deck = block.render_bench("ringing", context)
+    full = context["full"]
+    waves = {i: re.search(rf"^IA{i}\s+vdda\s+c{i}\s+(.*)$", deck, re.M).group(1)
+             for i in block.RULES}
+    times, levels = pwl_points(waves[9])
+    # c9 reaches full scale when the carry is done, holds it, and steps to
+    # 0.95 of it from 300 ns to 301 ns
+    done = block.CARRY["start"] + block.CARRY["ramp"]
+    assert times[2:] == pytest.approx([done, 300e-9, 301e-9], rel=1e-9)
+    assert levels[2:] == pytest.approx([full, full, 0.95 * full], rel=1e-6)
+    for i in range(1, 9):
+        times, levels = pwl_points(waves[i])
+        assert times[-1] == pytest.approx(done) and levels[-1] == 0.0, i
+    # the consequents ride VK from 0.9 V to those of the chip test
+    for i in block.RULES:
+        level = float(re.search(rf"^VY{i}\s+y{i}\s+ky{i}\s+(\S+)$", deck, re.M).group(1))
+        slope = float(re.search(rf"^EY{i}\s+ky{i}\s+0\s+k 0 (\S+)$", deck, re.M).group(1))
+        assert level + slope == pytest.approx(block.MIDDLE + model.CONSEQUENTS[i - 1]), i
+    # the window is the last 1 us of a 2.3 us run at 0.2 ns at most
+    assert re.search(r"^tran 0.2n 2300n 0 0.2n$", deck, re.M)
+    assert re.search(r"^meas tran out_pp pp v\(out\) from=1300n to=2300n$", deck, re.M)
+    assert done < block.RINGING["before"] < block.RINGING["step"]
 
 
 # ----------------------------------------------------------------------------

@@ -22,6 +22,7 @@ sizer = importlib.import_module("daysizer.sizer.taps")
 
 TARGETS = ROOT / "sizing" / "tap.toml"
 RULE_TARGETS = ROOT / "sizing" / "rule.toml"
+READOUT_TARGETS = ROOT / "sizing" / "readout.toml"
 SHARED_LEVELS = ("vr", "vcm", "alpha")
 
 
@@ -282,8 +283,8 @@ def test_negative_output_resistance_fails():
 
 
 def test_every_kick_has_a_bench_of_its_own():
-    size, predicted = tap.read_sized()
-    texts = tap.decks(size, tap.fractions_of(predicted))
+    size, readout, predicted = tap.read_sized()
+    texts = tap.decks(size, tap.fractions_of(predicted), readout)
     kicks = sorted(name for name in texts if name.startswith("kick_"))
     assert kicks == sorted(f"kick_{name}" for name in tap.KICK_NAMES)
     assert len(kicks) == 2 * len(tap.KICKS)
@@ -310,6 +311,7 @@ def limited(unit, value, limit, tolerance=None):
 @pytest.mark.parametrize("unit, limit, inside, outside", (
     ("%", {"max": tap.ROUT_LIMIT_PCT}, 0.999, 1.001),
     ("deg", {"min": tap.MARGIN_LIMIT_DEG}, 60.01, 59.99),
+    ("deg", {"min": tap.COPY_MARGIN_LIMIT_DEG}, 45.01, 44.99),
     ("dB", {"min": tap.GAIN_LIMIT_DB}, 80.01, 79.99),
     ("uA", {"max": tap.SUPPLY_LIMIT_UA}, 3.99, 4.01),
     ("mV", {"max": tap.DRIVE_LIMIT_MV}, 1.99, 2.01),
@@ -331,3 +333,91 @@ def test_margin_tolerance_just_past():
 def test_missing_sizing_fails(tmp_path):
     with pytest.raises(Exception):
         tap.read_sized(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Copy of the tap stage in the readout's loop
+# ----------------------------------------------------------------------------
+
+def readout_differences(tap_path, readout_path):
+    """Keys of the readout's pair in the tap targets that differ from the readout's."""
+    tap_side = tomllib.loads(Path(tap_path).read_text())["readout"]
+    readout = tomllib.loads(Path(readout_path).read_text())["readout"]
+    found = {}
+    if tap_side["devices"]["pair"] != readout["devices"]["pair"]:
+        found["pair"] = (tap_side["devices"]["pair"], readout["devices"]["pair"])
+    if tap_side["pair_current"] != readout["tail_current"] / 2:
+        found["pair_current"] = (tap_side["pair_current"], readout["tail_current"] / 2)
+    return found
+
+
+def test_readout_pair_agrees_with_the_readout():
+    assert readout_differences(TARGETS, READOUT_TARGETS) == {}
+
+
+@pytest.mark.parametrize("old, new, key", (
+    ("pair = { type = \"pfet\", l = 2.0, nf = 4, w = 16.0 }",
+     "pair = { type = \"pfet\", l = 2.0, nf = 4, w = 32.0 }", "pair"),
+    ("pair_current = 2.0e-6", "pair_current = 4.0e-6", "pair_current"),
+))
+def test_readout_pair_differing_found(tmp_path, old, new, key):
+    path = write_targets(tmp_path, lambda text: text.replace(old, new))
+    assert list(readout_differences(path, READOUT_TARGETS)) == [key]
+
+
+def test_readout_pair_missing_refused(tmp_path):
+    path = write_targets(tmp_path, lambda text: re.sub(r"\[readout\.devices\]\npair = .*\n", "",
+                                                       text))
+    with pytest.raises(SizerError, match="readout"):
+        sizer.read_targets(path)
+
+
+def test_copy_compensation_missing_refused(tmp_path):
+    path = write_targets(tmp_path, lambda text: re.sub(r"^minus_unity .*\n", "", text,
+                                                       flags=re.M))
+    with pytest.raises(SizerError, match="minus_unity"):
+        sizer.read_targets(path)
+
+
+def test_pair_load_by_hand(sized):
+    tables = Tables()
+    device = sizer.at_current(tables.get("pfet", "tt"), sized["devices"]["readout_pair"],
+                              sized["operating"]["readout_current"])
+    # half the gate's channel charge moves with the common source
+    hand = device["cgs"] / 2 + device["cgd"] + (device["cgg"] - device["cgs"] - device["cgd"]) / 2
+    assert sizer.pair_load(tables, sized, "tt") == pytest.approx(hand, rel=1e-9)
+    assert device["cgd"] < sizer.pair_load(tables, sized, "tt") < device["cgg"]
+
+
+def test_copy_levels_by_hand(targets):
+    levels = sizer.copy_levels(targets["levels"], 1.8)
+    ideal = sizer.level_values(targets["levels"], 1.8)
+    assert levels["plus"] == pytest.approx(0.1 * 1.4 + 0.9 * ideal["vb"])
+    assert levels["minus"] == pytest.approx(1.1 * ideal["vp"] - 0.1 * 1.4)
+    # y+ - y- is 2 alpha (out - VDD/2)
+    assert levels["plus"] - levels["minus"] == pytest.approx(0.2 * (1.4 - 0.9))
+
+
+def test_copy_amplifiers_have_their_own_compensation(sized):
+    operating = sized["operating"]
+    assert operating["copy_plus_cc_side"] > operating["copy_minus_cc_side"] > \
+        operating["cc_side"]
+    assert operating["copy_plus_rz_l"] < operating["copy_minus_rz_l"] < operating["rz_l"]
+
+
+@pytest.mark.parametrize("use, amplifier, broken, injected", (
+    ("copy_follower", "tapampf", r"^VLOOPv\s+apv\s+fpv\s", "fpi"),
+    ("copy_inverting", "tapampfm", r"^VLOOPv\s+nmv\s+innv\s", "inni"),
+))
+def test_copy_loop_deck_breaks_its_own_loop(use, amplifier, broken, injected):
+    size, readout, predicted = tap.read_sized()
+    text = tap.decks(size, tap.fractions_of(predicted), readout)[f"loop_{use}"]
+    assert re.search(broken, text, re.M)
+    assert re.search(rf"^IINJ\s+0\s+{injected}\s", text, re.M)
+    # two whole copies, each with its reference, readout and 1 pF load
+    for s in ("v", "i"):
+        assert len(re.findall(rf"^XREF{s}\s", text, re.M)) == 1
+        assert len(re.findall(rf"^XRO{s}\s.* readout$", text, re.M)) == 1
+        assert len(re.findall(rf"^XCL{s}\s+out{s}\s+vss", text, re.M)) == 1
+        assert len(re.findall(rf"^X(AP|AM){s}\s.*\s(tapampf|tapampfm)$", text, re.M)) == 2
+    assert f" {amplifier}\n" in text

@@ -27,6 +27,8 @@ SECTIONS = {
                   "zero_factor", "out_level", "load", "gate_load", "resistor_w",
                   "readout_scale", "devices"},
     "tap":       {"unit_resistance", "resistor_w", "feedback_factor"},
+    "copy":      {"plus_unity", "plus_zero_factor", "minus_unity", "minus_zero_factor"},
+    "readout":   {"pair_current", "devices"},
 }
 # group: its gm/ID is a target
 GROUPS = {"nbias": False, "pbias": False, "pair": False, "load": False, "driver": True}
@@ -55,6 +57,10 @@ DRIVE_LEVELS = (("low", 0.2), ("high", 0.45))
 
 # uses of the level amplifier whose loops are checked
 USES = ("follower", "inverting", "booster")
+# loops of the copy in the readout's loop, each on its own level amplifier,
+# with out at the top of its range
+COPY_USES = {"copy_follower": "plus", "copy_inverting": "minus"}
+COPY_LEVEL = 1.4
 
 
 # ----------------------------------------------------------------------------
@@ -79,6 +85,13 @@ def read_targets(path):
         if not needs_gm_id and "w" not in group:
             raise SizerError(f"{where}.devices.{name}: a fixed width w is needed")
         amplifier["devices"][name] = group
+    readout = data["readout"].get("devices")
+    if not isinstance(readout, dict) or set(readout) != {"pair"}:
+        raise SizerError(f"{path.name}: [readout.devices] must hold the pair alone")
+    targets["readout"]["pair"] = _group(readout["pair"], f"{path.name}: [readout.devices].pair",
+                                        False)
+    if "w" not in targets["readout"]["pair"]:
+        raise SizerError(f"{path.name}: [readout.devices].pair: a fixed width w is needed")
 
     levels = targets["levels"]
     alpha = levels["alpha"]
@@ -381,14 +394,16 @@ def drive_error(tables, sized, point, found):
 # Passives
 # ----------------------------------------------------------------------------
 
-def tap_parts(sized, point, found):
+def tap_parts(sized, point, found, copy=None):
+    """Passives of a tap stage, on a compensation of the copy's where copy is plus or minus."""
     operating = sized["operating"]
     width = operating["resistor_w"]
     unit = dividers.resistance(operating["tap_w"], operating["unit_l"], point, tc=False)
     units = round(1 / operating["alpha"])
     ends = 2 * dividers.end_capacitance(operating["tap_w"], operating["unit_l"], point)
-    return {"rz": resistance(operating["rz_l"], width, point),
-            "cc": mim_cap(operating["cc_side"], point),
+    prefix = f"copy_{copy}_" if copy else ""
+    return {"rz": resistance(operating[prefix + "rz_l"], width, point),
+            "cc": mim_cap(operating[prefix + "cc_side"], point),
             "cf": mim_cap(operating["cf_side"], point),
             "unit": unit, "r1": units * unit, "r2": unit, "ends": ends}
 
@@ -447,6 +462,58 @@ def uses(sized, parts, point, found):
 
 
 # ----------------------------------------------------------------------------
+# Copy of the tap stage in the readout's loop
+# ----------------------------------------------------------------------------
+
+def copy_of(sized):
+    """The sized tap with the copy's tail and load in place of the tap's."""
+    devices = dict(sized["devices"], tail=sized["devices"]["fb_tail"],
+                   load=sized["devices"]["fb_load"])
+    return dict(sized, devices=devices)
+
+
+def copy_levels(operating, vdd):
+    """Inputs and outputs of the copy's two amplifiers with out at COPY_LEVEL."""
+    ideal = level_values(operating, vdd)
+    alpha = operating["alpha"]
+    return {"plus": alpha * COPY_LEVEL + (1 - alpha) * ideal["vb"],
+            "vp": ideal["vp"], "minus": (1 + alpha) * ideal["vp"] - alpha * COPY_LEVEL}
+
+
+def pair_load(tables, sized, point):
+    """Gate of one readout pair device with the other gate held.
+
+    The common source moves by half the gate's swing, so half the
+    gate-to-channel capacitance loads the copy's output, and all of the
+    gate-to-drain.
+    """
+    pair = sized["devices"]["readout_pair"]
+    device = at_current(tables.get("pfet", point), pair, sized["operating"]["readout_current"])
+    return (device["cgg"] - device["cgd"]) / 2 + device["cgd"]
+
+
+def copy_loops(tables, sized, point):
+    """Loop figures of the copy's follower and inverting stage on the readout's pairs."""
+    levels = copy_levels(sized["operating"], POINTS[point][1])
+    load = pair_load(tables, sized, point)
+    figures = {}
+    for name, side in COPY_USES.items():
+        found = copy_point(tables, sized, point, side, levels)
+        parts = tap_parts(sized, point, found, copy=side)
+        closed = uses(sized, parts, point, found)
+        use = closed["kick_plus" if side == "plus" else "inverting"]
+        figures[name] = loop_figures(found, parts, dict(use, load=load))
+    return figures, load
+
+
+def copy_point(tables, sized, point, side, levels):
+    """Operating point of the copy's follower (plus) or inverting stage (minus)."""
+    if side == "plus":
+        return amp_point(tables, copy_of(sized), point, levels["plus"])
+    return amp_point(tables, copy_of(sized), point, levels["vp"], out=levels["minus"])
+
+
+# ----------------------------------------------------------------------------
 # Mismatch
 # ----------------------------------------------------------------------------
 
@@ -493,6 +560,7 @@ def size_tap(targets, tables):
                                        scale * amplifier["tail_current"], ib)
     devices["fb_load"] = dict(devices["load"], nf=scale * devices["load"]["nf"],
                               w=round(scale * devices["load"]["w"], 2))
+    devices["readout_pair"] = dict(targets["readout"]["pair"])
     devices["source"] = mirror_member("source", devices["pbias"], amplifier["output_current"], ib)
     output = devices["source"]["nf"] * ib / devices["pbias"]["nf"]
     out_level = amplifier["out_level"] * vdd / NOMINAL_VDD
@@ -505,7 +573,8 @@ def size_tap(targets, tables):
                  "vr": levels["vr"], "load": amplifier["load"], "gate_load": amplifier["gate_load"],
                  "resistor_w": amplifier["resistor_w"], "tap_w": tap["resistor_w"],
                  "unit_l": unit_l, "units": units, "string_w": levels["string_w"],
-                 "cc_side": 10.0, "rz_l": 10.0, "cf_side": 10.0}
+                 "cc_side": 10.0, "rz_l": 10.0, "cf_side": 10.0,
+                 "readout_current": targets["readout"]["pair_current"]}
     sized = {"cell": "tap", "devices": devices, "operating": operating}
 
     # compensation from the unity-gain frequency at the sizing corner
@@ -518,6 +587,17 @@ def size_tap(targets, tables):
                                         amplifier["resistor_w"])
     parts = tap_parts(sized, point, found)
     operating["cf_side"] = mim_side(tap["feedback_factor"] * input_capacitance(found, parts))
+
+    # each of the copy's amplifiers from its own gm1 and gm6
+    inputs = copy_levels(operating, vdd)
+    for side in COPY_USES.values():
+        found = copy_point(tables, sized, point, side, inputs)
+        cc = found["devices"]["MP1"]["gm"] / (2 * math.pi * targets["copy"][f"{side}_unity"]) - \
+            OVERLAP["nfet"] * devices["driver"]["w"] - found["devices"]["MD"]["cgd"]
+        operating[f"copy_{side}_cc_side"] = mim_side(max(cc, 0.0))
+        operating[f"copy_{side}_rz_l"] = resistor_length(
+            targets["copy"][f"{side}_zero_factor"] / found["devices"]["MD"]["gm"],
+            amplifier["resistor_w"])
 
     lengths = size_string(levels)
     for name, length in zip(LEVELS + ("top",), lengths):
@@ -552,6 +632,8 @@ def predict(tables, sized, matching):
         rout_minus = ro_inverting / (1 + gain * ro_inverting / ro * beta_inverting)
         closed = uses(sized, parts, point, found)
         loops = {name: loop_figures(found, parts, closed[name]) for name in USES}
+        copy, readout_load = copy_loops(tables, sized, point)
+        loops.update(copy)
         sigma = input_offset(found, devices, matching)
         middle = vdd / 2
         plus_sigma = math.hypot(sigma, divider_sigma * (middle - ideal["vb"]))
@@ -596,6 +678,9 @@ def predict(tables, sized, matching):
             "gm1_us": d["MP1"]["gm"] * 1e6, "gm6_us": d["MD"]["gm"] * 1e6,
             "cc_ff": parts["cc"] * 1e15, "cf_ff": parts["cf"] * 1e15,
             "input_ff": input_capacitance(found, parts) * 1e15,
+            "copy_cc_ff": {side: mim_cap(operating[f"copy_{side}_cc_side"], point) * 1e15
+                           for side in COPY_USES.values()},
+            "readout_load_ff": readout_load * 1e15,
         }
     gate = sum(devices[name]["w"] * devices[name]["l"] for name in ("pair", "load"))
     figures["pair_gate_um2"] = devices["pair"]["w"] * devices["pair"]["l"]

@@ -340,7 +340,7 @@ def hand_rows(predicted):
 # ----------------------------------------------------------------------------
 
 def context_of(sized):
-    tap_size, tap_predicted = tap_study.read_sized(sized)
+    tap_size, _, tap_predicted = tap_study.read_sized(sized)
     rule_size, predicted = read_sized(sized)
     context = dict(tap_size)
     context.update(fractions=tap_study.fractions_of(tap_predicted), rule=rule_size)

@@ -13,8 +13,8 @@ import jinja2
 
 from daysizer import cells, netlist, sizing, spice, study
 from daysizer.sizer.amplifier import mim_side
-from daysizer.sizer.taps import (DRIVE, DRIVE_LEVELS, KICK_WIDTH, KICKS, LEVELS, RECOVERY_BAND,
-                                 USES, pass_conductance)
+from daysizer.sizer.taps import (COPY_LEVEL, COPY_USES, DRIVE, DRIVE_LEVELS, KICK_WIDTH, KICKS,
+                                 LEVELS, RECOVERY_BAND, USES, pass_conductance)
 from daysizer.study import read_json, sigma
 
 NAME  = "tap"
@@ -23,6 +23,9 @@ SIZED = study.ROOT / "build" / "sizing"
 RUNS  = study.STUDY / "tap"
 
 CORNERS = ("tt", "ss", "ff")
+# the copy's loops also run at the cold crossing: ss models at -40 C
+COPY_POINTS = {"tt": ("tt", None), "ss": ("ss", None), "ff": ("ff", None),
+               "ss_cold": ("ss", -40)}
 SAMPLES = 40
 SEEDS   = tuple(range(1, SAMPLES + 1))
 WORKERS = 3
@@ -30,6 +33,8 @@ WORKERS = 3
 # limits of the level amplifier and the taps
 GAIN_LIMIT_DB      = 80.0
 MARGIN_LIMIT_DEG   = 60.0
+# the copy sits inside the readout's loop, whose settling wants it fast
+COPY_MARGIN_LIMIT_DEG = 45.0
 ROUT_LIMIT_PCT     = 1.0
 SUPPLY_LIMIT_UA    = 4.0
 DRIVE_LIMIT_MV     = 2.0
@@ -132,7 +137,7 @@ def render(template, size, fractions, **extra):
         raise TapError(f"no bench template {err}") from None
 
 
-def decks(size, fractions):
+def decks(size, fractions, readout):
     found = {
         "transfer": render("tap_transfer.sp.j2", size, fractions),
         "rout": render("tap_rout.sp.j2", size, fractions, injection=INJECTION),
@@ -150,30 +155,36 @@ def decks(size, fractions):
     for use in USES:
         found[f"loop_{use}"] = render("tap_loop.sp.j2", size, fractions, use=use,
                                       load_side=mim_side(LOAD), cascode=CASCODE)
+    for name, side in COPY_USES.items():
+        found[f"loop_{name}"] = render("tap_copy_loop.sp.j2", size, fractions,
+                                       use="follower" if side == "plus" else "inverting",
+                                       level=COPY_LEVEL, readout=readout)
     return found
 
 
-def jobs_of(texts, runs, cell_netlist):
+def jobs_of(texts, runs, includes):
     jobs = []
     for name, text in texts.items():
         bench = "loop" if name.startswith("loop_") else name
         if bench == "offset":
             continue
-        for corner in CORNERS:
-            jobs.append((name, bench, corner, None, text, str(runs / f"{name}_{corner}"),
-                         str(cell_netlist)))
+        copy = name.removeprefix("loop_") in COPY_USES
+        points = COPY_POINTS if copy else {corner: (corner, None) for corner in CORNERS}
+        for point, (corner, temp) in points.items():
+            jobs.append((name, bench, point, corner, temp, None, text,
+                         str(runs / f"{name}_{point}"), includes))
     for corner in CORNERS:
         for seed in SEEDS:
-            jobs.append(("offset", "offset", corner, seed, texts["offset"],
-                         str(runs / f"offset_{corner}" / f"seed{seed:02d}"), str(cell_netlist)))
+            jobs.append(("offset", "offset", corner, corner, None, seed, texts["offset"],
+                         str(runs / f"offset_{corner}" / f"seed{seed:02d}"), includes))
     return jobs
 
 
 def one_run(job):
-    name, bench, corner, seed, text, folder, cell_netlist = job
-    found = spice.run(text, corner, folder, includes=[cell_netlist], expect=EXPECT[bench],
-                      seed=seed)
-    return (name, corner, seed), read_figures(bench, found, folder)
+    name, bench, point, corner, temp, seed, text, folder, includes = job
+    found = spice.run(text, corner, folder, includes=includes, expect=EXPECT[bench],
+                      seed=seed, temp=temp)
+    return (name, point, seed), read_figures(bench, found, folder)
 
 
 def run_all(jobs, workers=WORKERS):
@@ -261,6 +272,21 @@ def loop_rows(point, corner, loops):
     return rows
 
 
+def copy_loop_rows(point, corner, loops):
+    rows = []
+    labels = {"copy_follower": "follower of y+", "copy_inverting": "inverting stage of y-"}
+    for name in COPY_USES:
+        found, hand = loops[name], point["loops"][name]
+        label = f"copy in the readout's loop, {labels[name]} on the readout's pair, out at " \
+                f"{COPY_LEVEL} V"
+        rows.append(row("loop", corner, f"unity-gain frequency, {label}", "MHz",
+                        hand["unity_mhz"], found["ugf_mhz"], "tap_copy_loop", RATIO))
+        rows.append(row("loop", corner, f"phase margin, {label}", "deg", hand["margin_deg"],
+                        found["margin_deg"], "tap_copy_loop", {"abs": MARGIN_TOLERANCE_DEG},
+                        {"min": COPY_MARGIN_LIMIT_DEG}))
+    return rows
+
+
 def kick_rows(point, corner, found):
     rows = []
     for charge in KICKS:
@@ -314,16 +340,20 @@ def hand_rows(predicted):
 def read_sized(sized=SIZED):
     sized = Path(sized)
     size = cells.load("tap", sized / "tap.json")
+    readout = cells.load("readout", sized / "readout.json")
     predicted = read_json(sized / "tap.study.json", "sizer study")
     try:
         for corner in CORNERS:
             entry = predicted["points"][corner]
             entry["loops"]["follower"], entry["kicks"], entry["ideal_levels"]["vb"]
             entry["drive_mv"]["low"]["source"]
+        for corner in COPY_POINTS:
+            for name in COPY_USES:
+                predicted["points"][corner]["loops"][name]["margin_deg"]
         predicted["offset_gate_um2"]
     except (KeyError, TypeError) as err:
         raise TapError(f"{sized / 'tap.study.json'}: lacks {err}") from None
-    return size, predicted
+    return size, readout, predicted
 
 
 def fractions_of(predicted):
@@ -332,13 +362,16 @@ def fractions_of(predicted):
 
 
 def run(sized=SIZED, runs=RUNS, workers=WORKERS):
-    size, predicted = read_sized(sized)
+    size, readout, predicted = read_sized(sized)
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
-    cell_netlist = runs / "tap.spice"
-    cell_netlist.write_text(netlist.render("tap", Path(sized) / "tap.json"))
-    texts = decks(size, fractions_of(predicted))
-    found = run_all(jobs_of(texts, runs, cell_netlist.resolve()), workers)
+    includes = []
+    for cell in ("tap", "readout"):
+        path = runs / f"{cell}.spice"
+        path.write_text(netlist.render(cell, Path(sized) / f"{cell}.json"))
+        includes.append(str(path.resolve()))
+    texts = decks(size, fractions_of(predicted), readout)
+    found = run_all(jobs_of(texts, runs, includes), workers)
 
     rows = []
     for corner in CORNERS:
@@ -354,6 +387,9 @@ def run(sized=SIZED, runs=RUNS, workers=WORKERS):
             kicks.update(found[(f"kick_{name}", corner, None)])
         rows += kick_rows(point, corner, kicks)
         rows += supply_rows(point, corner, found[("supply", corner, None)])
+    for corner in COPY_POINTS:
+        loops = {name: found[(f"loop_{name}", corner, None)] for name in COPY_USES}
+        rows += copy_loop_rows(predicted["points"][corner], corner, loops)
     return rows + hand_rows(predicted)
 
 
