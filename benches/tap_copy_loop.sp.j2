@@ -2,17 +2,19 @@
 {%- from "_tap_common.j2" import supplies, reference, amplifier, ideal_plus, ideal_minus with context %}
 {%- from "amp_probe.sp.j2" import loop_gain %}
 {%- set units = operating.units | int %}
+{%- set plus = ideal_plus(level) | replace("v(vdd)", "vdd") %}
+{%- set minus = ideal_minus(level) | replace("v(vdd)", "vdd") %}
 * stand-ins: ideal supply and ibias, and ideal sources on s+ and s- that set
 * out at {{ level }} V through the readout's loop. Everything else is the
 * block's own: the reference, the readout with its 1 pF load, and the copy of
-* the tap stage in the readout's loop on the faster level amplifier, written
+* the tap stage in the readout's loop on its own level amplifiers, written
 * out here so that one of its loops can be broken. Copy v takes the voltage
 * injection and copy i the current, each on its own reference.
 {{ supplies() }}
 {%- for s in ("v", "i") %}
 {{ reference(s) }}
-VSP{{ s }}   sp{{ s }} vss {{ "{" }}{{ ideal_plus(level) | replace("v(vdd)", "vdd") }}{{ "}" }}
-VSM{{ s }}   sm{{ s }} vss {{ "{" }}{{ ideal_minus(level) | replace("v(vdd)", "vdd") }}{{ "}" }}
+VSP{{ s }}   sp{{ s }} vss {{ "{" }}{{ plus }}{{ "}" }}
+VSM{{ s }}   sm{{ s }} vss {{ "{" }}{{ minus }}{{ "}" }}
 XRO{{ s }}   sp{{ s }} sm{{ s }} fp{{ s }} fm{{ s }} out{{ s }} vbp{{ s }} ibias{{ s }} vdd vss readout
 XCL{{ s }}   out{{ s }} vss sky130_fd_pr__cap_mim_m3_1 W={{ readout.operating.load_side }} L={{ readout.operating.load_side }}
 
@@ -40,10 +42,8 @@ VLOOP{{ s }} nm{{ s }} inn{{ s }} dc 0 ac 0
 {%- else %}
 XAM{{ s }}   vp{{ s }} nm{{ s }} fm{{ s }} vbp{{ s }} vdd vss tapampfm
 {%- endif %}
-
-{%- set plus = ideal_plus(level) | replace("v(vdd)", "vdd") %}
 .nodeset v(out{{ s }})={{ level }} v(tp{{ s }})={ {{ plus }} } v(nm{{ s }})={ {{ fractions.vp }}*vdd }
-+        v(fp{{ s }})={ {{ plus }} } v(fm{{ s }})={ {{ ideal_minus(level) | replace("v(vdd)", "vdd") }} }
++        v(fp{{ s }})={ {{ plus }} } v(fm{{ s }})={ {{ minus }} }
 {%- for index in range(1, units - 1) %}
 +        v(a{{ s }}{{ index }})={ {{ level }} - ({{ level }} - {{ plus }})*{{ index / (units - 1) }} }
 {%- endfor %}
