@@ -41,7 +41,9 @@ The block has the pins below, in the order of its subckt.
    * - y1 to y9
      - input
      - consequent of rule i, 0.4 V to 1.4 V, into the rule's tap stage
-       (two 1 MOhm chains)
+       (two 1 MOhm chains), from a low-impedance source. The figures of
+       section 5 hold with ideal sources, and a source of a few kOhm fails
+       the surface row at ff.
    * - out
      - output
      - weighted mean of y1 to y9, 0.4 V to 1.4 V, with 1 pF on chip
