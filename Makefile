@@ -22,6 +22,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_PARTS  := tap rule readout
 BLOCK        := build/netlist/defuzz.spice
 NODESETS     := build/benches/defuzz_nodesets.inc
+NODESETS_COLD := build/benches/defuzz_nodesets_cold.inc
 BLOCK_BENCHES := surface surface_supply settle offset offset_one readout_gain ringing
 BLOCK_DECKS  := $(BLOCK_BENCHES:%=build/benches/defuzz_%.sp)
 SURFACE  := tests/cases/surface_points.csv
@@ -153,6 +154,14 @@ $(BLOCK): templates/defuzz.spice.j2 $(BLOCK_PARTS:%=templates/%.spice.j2) \
 $(NODESETS): $(BLOCK) build/sizing/rule.json build/sizing/readout.json daysizer/block.py | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.block nodesets $(BLOCK) $@
 
+$(NODESETS_COLD): $(NODESETS) | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.block nodesets-cold $(BLOCK) $@
+
+# the ringing bench runs at the cold crossings alone, from their own guesses
+build/benches/defuzz_ringing.sp: benches/defuzz_ringing.sp.j2 benches/_defuzz_common.j2 \
+                                 $(NODESETS_COLD) daysizer/block.py | $(VENV_STAMP)
+	$(PYTHON) -m daysizer.block bench ringing $(NODESETS_COLD) $@
+
 build/benches/defuzz_%.sp: benches/defuzz_%.sp.j2 benches/_defuzz_common.j2 $(NODESETS) \
                            $(SURFACE) daysizer/block.py | $(VENV_STAMP)
 	$(PYTHON) -m daysizer.block bench $* $(NODESETS) $@
@@ -175,6 +184,7 @@ study: sizing netlist benches
 	$(PYTHON) -m daysizer.study.passcell
 	$(PYTHON) -m daysizer.study.tap
 	$(PYTHON) -m daysizer.study.rule
+	$(PYTHON) -m daysizer.study.servo
 	$(PYTHON) -m daysizer.study.report build/study/study.md
 
 # ----------------------------------------------------------------------------

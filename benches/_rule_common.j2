@@ -16,7 +16,7 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} sky130_fd_pr__{{ dev.
 Vddc  vddc  0    {vdd}
 XSB   vbp   vbn  vbnc vfl rlo rhi rlow rhiw vdd vss servobias
 .nodeset v(vbn)=0.75 v(vbnc)=1.0 v(vfl)={vdd-0.45} v(xsb.fn)=0.45 v(rlow)={ {{ fractions.rlo }}*vdd }
-+        v(rhiw)={ {{ fractions.rhi }}*vdd } v(xsb.vglo)=0.8 v(xsb.vghi)=0.85 v(xsb.lxlo)=0.6 v(xsb.lxhi)=0.6
++        v(rhiw)={ {{ fractions.rhi }}*vdd } v(xsb.vglo)=1.0 v(xsb.vghi)=1.05 v(xsb.lxlo)=0.7 v(xsb.lxhi)=0.65
 {%- for side in ("lo", "hi") %}
 +        v(xsb.xa{{ side }}.o1)=0.6 v(xsb.xa{{ side }}.da)=0.6 v(xsb.xa{{ side }}.oz)=0.8
 +        v(xsb.xa{{ side }}.src)={vdd-0.5}

@@ -220,6 +220,52 @@ def make_nodesets(block_netlist, workdir):
     return nodeset_lines(by_corner)
 
 
+# The ringing bench runs at ss, -40 C, at both ends of the supply. Gmin
+# stepping from the ss guess ends there on a false state, so its guesses are
+# the block's operating points at those crossings, each found from the
+# corner of its supply.
+COLD_POINTS = {"ss_cold": {"corner": "ss", "temp": -40, "vdd": 1.62, "start": "ss"},
+               "ss_cold_1v98": {"corner": "ss", "temp": -40, "vdd": 1.98, "start": "ff"}}
+# a node outside the supply by more than this is a false state
+RAIL_MARGIN = 0.1
+
+
+def check_rails(found, vdd, where):
+    bad = {name: value for name, value in found.items()
+           if not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN}
+    if bad:
+        name, value = next(iter(sorted(bad.items())))
+        raise BlockError(f"{where}: {len(bad)} nodes outside the supply, {name} at {value:.3g} V")
+
+
+def cold_nodeset_lines(by_point):
+    """One .nodeset a node, the point chosen by the deck's supply."""
+    missing = [point for point in COLD_POINTS if point not in by_point]
+    if missing:
+        raise BlockError(f"no operating point at {missing}")
+    low, high = by_point["ss_cold"], by_point["ss_cold_1v98"]
+    if set(low) != set(high):
+        raise BlockError("the crossings' operating points hold different nodes")
+    middle = (COLD_POINTS["ss_cold"]["vdd"] + COLD_POINTS["ss_cold_1v98"]["vdd"]) / 2
+    return [f".nodeset {name}={{vdd<{middle:.2f} ? {low[name]:.4f} : {high[name]:.4f}}}"
+            for name in sorted(low)]
+
+
+def make_cold_nodesets(block_netlist, workdir):
+    """Operating points at the cold crossings, from those of the corners in workdir."""
+    workdir = Path(workdir)
+    includes = [Path(block_netlist)]
+    by_point = {}
+    for point, entry in COLD_POINTS.items():
+        start = voltages_from_raw(workdir / entry["start"] / "nodesets.raw")
+        folder = workdir / point
+        spice.run(nodeset_deck(start), entry["corner"], folder, includes, temp=entry["temp"],
+                  vdd=entry["vdd"])
+        by_point[point] = voltages_from_raw(folder / "nodesets.raw")
+        check_rails(by_point[point], entry["vdd"], point)
+    return cold_nodeset_lines(by_point)
+
+
 def read_nodesets(path):
     path = Path(path)
     if not path.is_file():
@@ -246,11 +292,14 @@ CARRY = {"start": 20e-9, "ramp": 100e-9, "before": 700e-9, "read": 800e-9}
 # readout_gain: the frequency of the AC run, far below the readout's
 # dominant pole, which lies near 1 kHz
 GAIN_FREQUENCY = 1.0
-# ringing: after the carry into c9 alone at full scale, c9 steps at step to
-# share of full scale in EDGE_RISE; out is read from before to step and over
-# the window that ends at stop
-RINGING = {"before": 200e-9, "step": 300e-9, "share": 0.95, "window": 1e-6, "stop": 2.3e-6,
-           "max_step": 0.2e-9}
+# ringing: two states of length each, c9 alone at full scale after the carry,
+# then case R2 once c5 and c9 have ramped to full scale. In each state c9
+# steps at step to share of full scale in EDGE_RISE, and out is read from
+# before to step and over the window that ends the state. Times count from
+# the state's start. A state whose mean lies more than state_band from its
+# centre of gravity is not the state meant.
+RINGING = {"length": 2.3e-6, "ramp": 100e-9, "before": 200e-9, "step": 300e-9, "share": 0.95,
+           "window": 1e-6, "max_step": 0.2e-9, "state_band": 50e-3}
 
 
 def settle_edges():
@@ -301,6 +350,10 @@ def main(argv=None):
     one = sub.add_parser("nodesets", help="write the nodesets from the block at tt")
     one.add_argument("netlist")
     one.add_argument("out")
+    one = sub.add_parser("nodesets-cold", help="write the nodesets at the ringing bench's "
+                         "crossings, after nodesets")
+    one.add_argument("netlist")
+    one.add_argument("out")
     one = sub.add_parser("bench", help="write one bench deck")
     one.add_argument("name", choices=BENCHES)
     one.add_argument("nodesets")
@@ -310,11 +363,13 @@ def main(argv=None):
     try:
         if args.what == "netlist":
             text = render_netlist(args.sized)
-        elif args.what == "nodesets":
-            out = Path(args.out)
-            lines = make_nodesets(args.netlist, out.parent / "nodesets")
+        elif args.what in ("nodesets", "nodesets-cold"):
+            cold = args.what == "nodesets-cold"
+            make = make_cold_nodesets if cold else make_nodesets
+            points = "ss, -40 C, 1.62 V and 1.98 V" if cold else "tt, ss and ff"
+            lines = make(args.netlist, Path(args.out).parent / "nodesets")
             text = "* nodesets of the DEFUZZ block, written by daysizer.block from its " \
-                   "operating points at tt, ss and ff in the offset state\n" + \
+                   f"operating points at {points} in the offset state\n" + \
                    "\n".join(lines) + "\n"
         else:
             context = bench_context(args.sized, read_nodesets(args.nodesets))

@@ -23,6 +23,7 @@ CORNERS = {
     "ss": {"process": "ss", "vdd": 1.62, "temp": 85,  "rc": "high"},
     "ff": {"process": "ff", "vdd": 1.98, "temp": -40, "rc": "low"},
 }
+PASSIVES = ("low", "nom", "high")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -32,11 +33,15 @@ class SpiceError(Exception):
     pass
 
 
-def compose(deck, corner, includes=(), temp=None, seed=None, vdd=None):
+def compose(deck, corner, includes=(), temp=None, seed=None, vdd=None, rc=None):
     """Put models, temperature, supply and cell netlists under a deck's title."""
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}, expected one of {sorted(CORNERS)}")
-    point = CORNERS[corner]
+    point = dict(CORNERS[corner])
+    if rc is not None:
+        if rc not in PASSIVES:
+            raise SpiceError(f"unknown rc {rc!r}, expected one of {list(PASSIVES)}")
+        point["rc"] = rc
     models = [COMBINED / name.format(**point) for name in MODEL_FILES]
     for path in models:
         if not path.is_file():
@@ -68,12 +73,13 @@ def figures(text):
 
 
 def run(deck, corner, workdir, includes=(), expect=(), timeout=600, temp=None, seed=None,
-        vdd=None):
+        vdd=None, rc=None):
     """Run a deck in its own folder and return the figures it printed.
 
     With a seed the kit's device mismatch is switched on, and the seed fixes
-    the draw of every instance, so that one run is one sample. temp and vdd
-    move a run off its corner to a crossing.
+    the draw of every instance, so that one run is one sample. temp, vdd and
+    rc (the resistor and capacitor models) move a run off its corner to a
+    crossing.
     """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice not found on PATH")
@@ -82,7 +88,7 @@ def run(deck, corner, workdir, includes=(), expect=(), timeout=600, temp=None, s
     if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
         raise SpiceError(f"seed must be a whole number of at least 1, found {seed!r}")
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / "deck.sp").write_text(compose(deck, corner, includes, temp, seed, vdd))
+    (workdir / "deck.sp").write_text(compose(deck, corner, includes, temp, seed, vdd, rc))
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True,
                               text=True, timeout=timeout)

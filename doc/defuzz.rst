@@ -197,12 +197,15 @@ supply of their own, so that I(vdd) is the current into vdd and ``ibias``.
      - case R2 with vdd at 1.62 V and at 1.98 V, carried through the nine
        cases by one transient, 1 us a case
    * - ringing
-     - at ss, 1.62 V and -40 C only (row ``ringing_cold``): from the
-       offset state a transient carries c9 to full scale and the other
-       activations to 0 with the chip-test consequents (y9 = 1.4 V); at
-       300 ns c9 steps to 0.95 of full scale in 1 ns, and the
-       peak-to-peak of ``out`` over 1.3 us to 2.3 us is read, with a
-       bound of 5 mV (1% of 0.5 V)
+     - at ss, -40 C, 1.62 V and 1.98 V only (row ``ringing_cold``): from
+       the offset state a transient carries c9 to full scale and the other
+       activations to 0 with the chip-test consequents (y9 = 1.4 V), and
+       2.3 us later c5 joins it at full scale (case R2, y5 = 0.9 V). 300 ns
+       into each state c9 steps to 0.95 of full scale in 1 ns, and the
+       peak-to-peak of ``out`` over the state's last 1 us is read. The
+       larger of the two is held to 5 mV (1% of 0.5 V). The mean over the
+       same windows is read against each state's centre of gravity, and a
+       state more than 50 mV from it prints no peak-to-peak
 
 An operating point of the block takes about 2,000 Newton iterations from
 nothing, and a gmin step on a mismatch draw overflows the voltage
@@ -220,6 +223,16 @@ has about 1 mV across it and its gate sits 0.18 V above the others), so
 Newton's method stalls, gmin stepping takes over and overflows the
 xhigh-poly model. A transient of the same draw settles without trouble.
 
+The ringing deck runs at ss, -40 C, and starts from the block's operating
+points there at 1.62 V and 1.98 V (``build/benches/defuzz_nodesets_cold.inc``,
+found from the ss and ff guesses when the decks are written, with every
+node checked to lie within the supply). From the ss guess itself, gmin
+stepping ended on a false state, with the copy's inverting stage at 142 V
+and ``out`` at -0.96 V, which sat still and read 0.001 mV of ringing, and
+source stepping with ngspice's transient operating point ended with
+``out`` at 2.36 V. The deck's check of each state's mean against its centre
+of gravity refuses such a state.
+
 The readout of the transient was compared with the DC sweep on the 118
 draws where both ran (the clean clone of 4e685e6 and ``signoff sim`` of the
 offset bench on this design): the spread differs by at most 0.89 mV (ff
@@ -232,14 +245,14 @@ DC sweep of s+ over 8 mV in 10 uV steps on the same readout gave 70.3 dB.
 5 Results
 =========
 
-The table below gives the binding rows on the schematic at tt, ss and ff,
-from ``signoff run signoff/defuzz.toml`` in ``.ci/run`` on a clean clone of
-523ccf0 (2,637 s), except the settling row, which is from ``signoff sim
-signoff/defuzz.toml settle --schematic`` on this design with the copy's own
-compensation (section 3). The other benches hold DC states or reads long
-after their transients, which the copy's compensation does not move, and
-they were not run again on this design. The layout rows stay in
-``signoff/pending`` until DEFUZZ is drawn. The margin is the limit less the worst corner. For the offset,
+The table below gives the binding rows on the schematic at tt, ss and ff.
+The offset row is from ``signoff run signoff/defuzz.toml`` in ``.ci/run`` on
+a clean clone of 523ccf0 (2,637 s). The surface, supply and settling rows
+and the other surface cases are from runs of the same decks on this design,
+with the servo bias's own compensation, through ``daysizer.spice`` at the
+three corners. The offset and offset_one benches were not run again on this
+design outside CI. The layout rows stay in ``signoff/pending`` until DEFUZZ
+is drawn. The margin is the limit less the worst corner. For the offset,
 signoff judges the mean plus 3 sigma of the 40 samples against the
 specification's limit.
 
@@ -278,7 +291,9 @@ specification's limit.
      - 15
      - -54.0
 
-The project's own rows on the same runs are below. They gate nothing.
+The project's own rows are below, the spread, case R1, their drifts and the
+readout's gain from the same CI run and the rest from this design's runs.
+They gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -315,9 +330,9 @@ The project's own rows on the same runs are below. They gate nothing.
      - 15.3
      - 20
    * - case R2 at 1.62 V / 1.98 V (mV)
-     - 10.1 / 7.8
-     - 7.1 / 3.7
-     - 18.6 / 15.5
+     - 10.3 / 7.8
+     - 7.0 / 3.7
+     - 15.8 / 15.5
      - 20
    * - idle rule 1, change of out over y1 (mV)
      - 0.8
@@ -355,12 +370,21 @@ The project's own rows on the same runs are below. They gate nothing.
      - 76.8
      - at least 70 at ss
 
-Every figure above is judged by signoff, and every one of the 120 runs of
-each mismatch bench gave a value. The offsets are signed, and their means lie
+In the CI run every one of the 120 runs of each mismatch bench gave a
+value. The offsets are signed, and their means lie
 near -4 mV, so the mean less 3 sigma reaches -74.9 mV, -76.3 mV and -74.7 mV
 at tt, ss and ff. Case R1 carries the offsets of one rule and its tap stage
 unaveraged, and its sigma is 28 mV to 29 mV against 23 mV to 24 mV for the
 offset state.
+
+The project's binding row ``ringing_cold`` reads 0.15 mV at ss, -40 C,
+1.62 V and 0.17 mV at 1.98 V, both in the state with c9 alone, against
+5 mV, and ``out`` sits 10.0 mV and 9.0 mV below its centre of gravity there
+(``signoff sim signoff/defuzz.toml ringing --schematic --corner ss --at
+temp=-40 --at vdd=1.62,1.98`` on this design). In case R2 the swing is
+below 0.01 mV. Outside CI the same deck reads 0.37 mV at ff, -40 C, 1.98 V
+with high passives and 0.74 mV at ff, 1.62 V, 85 C (hand runs with
+``daysizer.spice``'s models).
 
 The surface error peaks at (0.3, 0.2) and (-0.3, -0.2), where rules below a
 tenth of full scale weigh in weak inversion, as in the rule cell note's
@@ -452,23 +476,17 @@ takes up.
 7 Not done
 ==========
 
-- DEFUZZ oscillates at ss, 1.62 V, -40 C. The row ``ringing_cold`` reads
-  14.5 mV against 5 mV (``signoff sim`` of the ringing bench on this
-  design), where it read 148.6 mV with the tap's compensation in the copy.
-  The oscillation is at 33 MHz and lives on ``rhi``: in a hand run of the
-  same state ``rhi`` swings 153 mV and c9 0.76 V peak to peak, and with
-  ``rloref`` and ``rhiref`` from ideal sources ``rhi`` still swings 267 mV.
-  It is the level loop of ``rhi`` in the servo bias with the rules, rule 9
-  at full scale, which no bench checks. It was there before the copy was
-  mended (270 mV on ``rhi`` in the same run of the earlier netlist), and it
-  is not mended.
-- The surface bench at ss, 1.62 V, -40 C, from an operating point of the
-  offset state found at that crossing, reads 22.9 mV at (0.2, 0.3) against
-  20 mV, with a supply of 164.1 uA and case R2 at 18.0 mV. These are
-  operating points of a block that oscillates at that crossing, and the
-  miss is not mended. The crossings at ff, 1.62 V, 85 C and with passives
-  against transistors are not run.
-
+- The surface misses the specification's 20 mV at ss, -40 C: 22.9 mV at
+  (0.3, 0.2) at 1.62 V and 24.2 mV at (-0.3, -0.2) at 1.98 V, with case R2
+  at 18.0 mV and 21.4 mV. These are operating points of the surface deck
+  from the block's offset state found at each crossing, and a transient
+  from the offset state to the worst point of each reads -23.0 mV and
+  24.3 mV. The error peaks at the points where it peaks at ff (section 5),
+  and it is not mended. At ff, -40 C,
+  1.98 V with high passives the surface reads 19.0 mV (19.3 mV by the
+  transient), at ff, 1.62 V, 85 C 11.0 mV and at ss, 1.62 V, 85 C with low
+  passives 9.1 mV. These crossings are hand runs of the decks with
+  ``daysizer.spice``'s models, not signoff's.
 - The trim of the readout (issue's item 4, a feature) is not built, so no
   trimmed offset row exists.
 - The planted fault of the doubled pass W of rule 9 is not built; the
@@ -477,6 +495,6 @@ takes up.
   summing nodes, up to 1.5 mV at ``out``; the offset runs were not repeated
   with a tighter one.
 - Area: the readout counts 2,095 um2 with its 1 pF load, and the nine rules
-  with their servo bias 4,308 um2 on the sizer's roll-up. The tap stages,
+  with their servo bias 4,338 um2 on the sizer's roll-up. The tap stages,
   the reference and the block total are not rolled up, and the area row
   waits for the layout.

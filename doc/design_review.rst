@@ -545,7 +545,7 @@ assembled yet, so every row of the block's own benches stands in
      - high
      - One roll-up with instance counts for every sized cell
        (``area_rollup`` of the sizer); the nine rule cells and their bias
-       count 4,308 um2 on it.
+       count 4,338 um2 on it.
      - ``tests/test_area.py`` holds the roll-up and every template's
        instance counts; the drawn area replaces it once the layout exists.
    * - 29
@@ -622,3 +622,10 @@ runs that its section 6 names.
      - Their own Miller capacitors and zero resistors, sized by the tap
        sizer.
      - Tap study; ``ringing_cold``.
+   * - 34
+     - The servo bias's level amplifiers repeat the tap's compensation and
+       oscillate at 33 MHz with the rules at -40 C.
+     - high
+     - Their own compensation from the tap sizer, with a larger follower
+       device and gate capacitor.
+     - Servo study, ``ringing_cold``.

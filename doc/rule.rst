@@ -86,6 +86,66 @@ ss, and a flipped follower with a matched level device left vr 1.4% high
 and the window's centre a few mV off vcm, which moves the weight by about
 3% a mV near a ninth.
 
+Each level amplifier (``tapamps``) is compensated by the tap sizer for its
+own use (``[servo]`` of the tap stage's targets): a 15.25 um Miller
+capacitor, which puts its loop's crossing near 2.5 MHz at ss, and a zero
+resistor of 1 / gm of its driver. The follower's own loop crosses at 60 MHz
+to 110 MHz, set by the 8/1 um capacitor on the sink's gate, against a second
+pole at its output, where the 2/1 um follower device drives the nine rules.
+With the tap's compensation on the level amplifier, a 1/2 um follower device
+and a 4/1 um capacitor, the loop of ``rhi`` rose back above unity near
+33 MHz at -40 C with high passives, and DEFUZZ oscillated there.
+
+The servo study (``python3 -m daysizer.study.servo``, part of ``make
+study``) breaks each of the four loops by voltage and current injection,
+the level loops at the amplifier's output and the followers at the sink's
+gate, with the reference and the nine rules real, case R2's activations
+(c5 and c9 at full scale) and the chip-test consequents. It holds the level
+loops to 60 deg, the followers to 45 deg and the least distance of the loop
+gain from -1 to 0.5. The table below gives its run on this design as phase
+margin (deg) and that distance. The crossings are at -40 C with high
+passives: ss at 1.62 V and 1.98 V, and ff at 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - loop
+     - tt
+     - ss
+     - ff
+     - ss, 1.62 V
+     - ss, 1.98 V
+     - ff, 1.98 V
+   * - level loop of ``rlo``
+     - 83 / 0.88
+     - 85 / 0.90
+     - 81 / 0.84
+     - 86 / 0.83
+     - 86 / 0.80
+     - 86 / 0.79
+   * - level loop of ``rhi``
+     - 83 / 0.88
+     - 85 / 0.90
+     - 82 / 0.83
+     - 87 / 0.84
+     - 86 / 0.81
+     - 86 / 0.79
+   * - follower of ``rlo``
+     - 63 / 0.73
+     - 66 / 0.74
+     - 60 / 0.72
+     - 59 / 0.70
+     - 58 / 0.70
+     - 58 / 0.70
+   * - follower of ``rhi``
+     - 56 / 0.69
+     - 55 / 0.68
+     - 57 / 0.70
+     - 52 / 0.64
+     - 54 / 0.67
+     - 54 / 0.67
+
 4 Servo
 =======
 
@@ -182,8 +242,9 @@ The servo meets its margin, conductance and floor targets at the three
 corners and misses its settling at ss. The conductance is within 3% of the
 activation, where the activation is read against the design's vr at the
 corner's supply, and the replica window holds vr within 0.03 mV. The nine
-rules and their servo bias count 4,308 um2 with the instance counts of
-their templates (452 um2 a rule, 243 um2 for the bias). The servo bias
+rules and their servo bias count 4,338 um2 with the instance counts of
+their templates (452 um2 a rule, 273 um2 for the bias without its two level
+amplifiers, which are counted with the tap stages). The servo bias
 draws from vdd beside the rules, and its supply is not measured by these
 benches.
 

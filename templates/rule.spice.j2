@@ -67,9 +67,10 @@ XGS rd rhi vss sky130_fd_pr__res_xhigh_po W={{ o.resistor_w }} L={{ o.gs_l }}
 * that senses the output of a flipped follower. The follower sinks the
 * replicas' current steps at a low impedance, and the amplifier holds its
 * output on the level, so that vr and the window's centre keep the string's
-* values.
+* values. The amplifier has its own compensation and crosses well below the
+* follower's loop.
 {%- for side in ("lo", "hi") %}
-XA{{ side }} r{{ side }}ref r{{ side }} vg{{ side }} vbp vdd vss tapamp
+XA{{ side }} r{{ side }}ref r{{ side }} vg{{ side }} vbp vdd vss tapamps
 {{ mos("LF" ~ side, d.level_bias, "lx" ~ side, "vbp", "vdd", "vdd") }}
 {{ mos("LM" ~ side, d.level, "lx" ~ side, "vg" ~ side, "r" ~ side, "vss") }}
 {{ mos("LN" ~ side, d.level_sink, "r" ~ side, "lx" ~ side, "vss", "vss") }}

@@ -68,6 +68,11 @@ XAM vp nm ym vbp vdd vss tapamp
 {{ amplifier("tapampfm", d.fb_tail, d.fb_load, o.copy_minus_cc_side, o.copy_minus_rz_l) }}
 
 * ----------------------------------------------------------------------------
+* Level amplifier of the servo bias, on the gate of a flipped follower
+* ----------------------------------------------------------------------------
+{{ amplifier("tapamps", d.tail, d.load, o.servo_cc_side, o.servo_rz_l) }}
+
+* ----------------------------------------------------------------------------
 * Copy of the tap stage in the readout's loop: the same divider, inverting
 * stage and levels, on the copy's level amplifiers
 * ----------------------------------------------------------------------------

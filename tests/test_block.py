@@ -8,6 +8,7 @@ import struct
 import tomllib
 
 import jinja2
+import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, SIZED
@@ -260,10 +261,13 @@ def ringing_row():
     return next(row for row in rows if row["name"] == "ringing_cold")
 
 
-def ringing_on_standin(workdir, swing, creep=0.0, standin=CASES / "defuzz_ringing.spice"):
+def ringing_on_standin(workdir, alone, r2, creep=0.0, shifts=(0.0, 0.0),
+                       standin=CASES / "defuzz_ringing.spice", expect=()):
     deck = block.render_bench("ringing", block.bench_context(SIZED))
-    deck = deck.replace(".control", f".param swing = {swing} creep = {creep}\n.control", 1)
-    return spice.run(deck, "ss", workdir, includes=[standin], temp=-40)
+    line = f".param swing_alone = {alone} swing_r2 = {r2} creep = {creep} " \
+           f"shift_alone = {shifts[0]} shift_r2 = {shifts[1]}"
+    deck = deck.replace(".control", f"{line}\n.control", 1)
+    return spice.run(deck, "ss", workdir, includes=[standin], temp=-40, expect=expect)
 
 
 def pwl_points(wave):
@@ -273,35 +277,87 @@ def pwl_points(wave):
     return times, [float(value) for value in values[1::2]]
 
 
+def ringing_waves(deck):
+    return {i: pwl_points(re.search(rf"^IA{i}\s+vdda\s+c{i}\s+(.*)$", deck, re.M).group(1))
+            for i in block.RULES}
+
+
 def test_ringing_row_is_the_cold_crossing():
     row = ringing_row()
     assert row["figure"] == "ringing.out_pp_mv"
     assert row["max"] == 5 and "min" not in row and not row.get("stretch", False)
-    assert row["corners"] == ["ss"] and row["at"] == {"temp": [-40]}
+    assert row["corners"] == ["ss"] and row["at"] == {"temp": [-40], "vdd": [1.62, 1.98]}
 
 
-@pytest.mark.parametrize("swing, reading", [(0.02, 40.0), (0.0026, 5.2), (0.0, 0.0)])
-def test_ringing_on_standin(tmp_path, swing, reading):
-    found = ringing_on_standin(tmp_path / "run", swing)
+@pytest.mark.parametrize("alone, r2", [(0.02, 0.012), (0.012, 0.02), (0.0, 0.0)])
+def test_ringing_on_standin(tmp_path, alone, r2):
+    found = ringing_on_standin(tmp_path / "run", alone, r2)
     # a sine of amplitude swing reads twice swing peak to peak, before and
-    # after the step; out is 1.39 V with c9 at full scale and 5 mV lower at
-    # 0.95 of it
+    # after the step; out is 1.39 V with c9 alone at full scale, 1.15 V with
+    # c5 and c9 at full scale, and 5 mV lower once c9 is at 0.95 of it
+    for name, swing, level in (("alone", alone, 1.39), ("r2", r2, 1.15)):
+        assert found[f"out_pp_{name}_mv"] == pytest.approx(2e3 * swing, abs=0.01), name
+        assert found[f"before_pp_{name}_mv"] == pytest.approx(2e3 * swing, abs=0.01), name
+        assert found[f"out_mean_{name}_v"] == pytest.approx(level - 0.005, abs=1e-5), name
+        assert found[f"before_mean_{name}_v"] == pytest.approx(level, abs=1e-5), name
+        assert found[f"out_drift_{name}_mv"] == pytest.approx(0.0, abs=0.01), name
+    assert found["out_pp_mv"] == pytest.approx(2e3 * max(alone, r2), abs=0.01)
+
+
+@pytest.mark.parametrize("alone, r2, reading", [(0.0026, 0.001, 5.2), (0.001, 0.0026, 5.2),
+                                                (0.0024, 0.0, 4.8)])
+def test_ringing_bound_on_standin(tmp_path, alone, r2, reading):
+    # 2.6 mV of swing in either state is just past the row's bound, 2.4 mV
+    # just inside it
+    found = ringing_on_standin(tmp_path / "run", alone, r2)
     assert found["out_pp_mv"] == pytest.approx(reading, abs=0.01)
-    assert found["before_pp_mv"] == pytest.approx(reading, abs=0.01)
-    assert found["out_mean_v"] == pytest.approx(1.385, abs=1e-5)
-    assert found["before_mean_v"] == pytest.approx(1.39, abs=1e-5)
-    assert found["out_drift_mv"] == pytest.approx(0.0, abs=0.01)
-    # 2.6 mV of swing is just past the row's bound, a steady out well inside
-    assert (found["out_pp_mv"] > ringing_row()["max"]) == (swing > 0)
+    assert (found["out_pp_mv"] > ringing_row()["max"]) == (reading > 5)
+
+
+def test_ringing_level_row_is_the_same_crossing():
+    rows = tomllib.loads((ROOT / "signoff" / "defuzz.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "ringing_cold_level")
+    assert row["figure"] == "ringing.level_error_mv" and row["max"] == 20
+    assert row["corners"] == ringing_row()["corners"] and row["at"] == ringing_row()["at"]
+
+
+@pytest.mark.parametrize("shifts, reading", [((0.0, 0.0), 15.0), ((0.0259, 0.0), 10.9),
+                                             ((0.015, 0.0196), 21.01), ((0.015, -0.0186), 17.19),
+                                             ((0.0649, 0.0), 49.9)])
+def test_ringing_levels_on_standin(tmp_path, shifts, reading):
+    # By hand: c9 alone at 0.95 of full scale puts F at y9 = 1.4 V, and the
+    # stand-in at 1.385 V, 15 mV low. In case R2 F is (0.95 1.4 + 0.9) / 1.95
+    # = 1.143590 V and the stand-in 1.145 V, 1.41 mV high. The shifts move
+    # either state, so the larger of the two is read in both orders, and
+    # 21.01 mV lies just past the bound.
+    found = ringing_on_standin(tmp_path / "run", 0.0, 0.0, shifts=shifts)
+    assert found["out_level_alone_mv"] == pytest.approx(-15.0 + 1e3 * shifts[0], abs=0.01)
+    assert found["out_level_r2_mv"] == pytest.approx(1.41 + 1e3 * shifts[1], abs=0.01)
+    assert found["level_error_mv"] == pytest.approx(reading, abs=0.01)
+    assert (found["level_error_mv"] > 20) == (reading > 20)
+    assert "out_pp_mv" in found
+
+
+@pytest.mark.parametrize("shifts", [(0.0651, 0.0), (0.0, -0.0515)])
+def test_ringing_state_off_its_centre_prints_no_figure(tmp_path, shifts):
+    # 50.1 mV off the centre of gravity in either state is past the state
+    # band, so the ringing row finds no figure and fails
+    found = ringing_on_standin(tmp_path / "run", 0.0, 0.0, shifts=shifts)
+    assert found["level_error_mv"] == pytest.approx(50.1, abs=0.01)
+    assert "out_pp_mv" not in found
+    with pytest.raises(spice.SpiceError):
+        ringing_on_standin(tmp_path / "again", 0.0, 0.0, shifts=shifts, expect=["out_pp_mv"])
 
 
 def test_ringing_creep_on_standin(tmp_path):
-    # 1.5 mV a microsecond reads in full over the 1 us window, inside the
-    # bound without any ringing, and out_drift_mv shows it
-    found = ringing_on_standin(tmp_path / "run", 0.0, creep=1500.0)
+    # 1.5 mV a microsecond reads in full over each 1 us window, inside the
+    # bound without any ringing, and the drifts show it
+    found = ringing_on_standin(tmp_path / "run", 0.0, 0.0, creep=1500.0)
+    for name, level, middle in (("alone", 1.385, 1.8e-6), ("r2", 1.145, 4.1e-6)):
+        assert found[f"out_pp_{name}_mv"] == pytest.approx(1.5, abs=0.01), name
+        assert found[f"out_drift_{name}_mv"] == pytest.approx(1.5, abs=0.01), name
+        assert found[f"out_mean_{name}_v"] == pytest.approx(level + 1500.0 * middle, abs=1e-5), name
     assert found["out_pp_mv"] == pytest.approx(1.5, abs=0.01)
-    assert found["out_drift_mv"] == pytest.approx(1.5, abs=0.01)
-    assert found["out_mean_v"] == pytest.approx(1.385 + 1500.0 * 1.8e-6, abs=1e-5)
     assert found["out_pp_mv"] < ringing_row()["max"]
 
 
@@ -312,33 +368,69 @@ def test_ringing_on_missing_or_garbled_standin_fails(tmp_path, damage):
         text = (CASES / "defuzz_ringing.spice").read_text()
         standin.write_text(text.replace("V = 1.39", "V = (1.39"))
     with pytest.raises(spice.SpiceError):
-        ringing_on_standin(tmp_path / "run", 0.02, standin=standin)
+        ringing_on_standin(tmp_path / "run", 0.02, 0.01, standin=standin)
 
 
 def test_ringing_deck_steps_c9_after_the_carry():
     context = block.bench_context(SIZED)
     deck = block.render_bench("ringing", context)
     full = context["full"]
-    waves = {i: re.search(rf"^IA{i}\s+vdda\s+c{i}\s+(.*)$", deck, re.M).group(1)
-             for i in block.RULES}
-    times, levels = pwl_points(waves[9])
+    waves = ringing_waves(deck)
+    times, levels = waves[9]
     # c9 reaches full scale when the carry is done, holds it, and steps to
     # 0.95 of it from 300 ns to 301 ns
     done = block.CARRY["start"] + block.CARRY["ramp"]
-    assert times[2:] == pytest.approx([done, 300e-9, 301e-9], rel=1e-9)
-    assert levels[2:] == pytest.approx([full, full, 0.95 * full], rel=1e-6)
+    assert times[2:5] == pytest.approx([done, 300e-9, 301e-9], rel=1e-9)
+    assert levels[2:5] == pytest.approx([full, full, 0.95 * full], rel=1e-6)
     for i in range(1, 9):
-        times, levels = pwl_points(waves[i])
-        assert times[-1] == pytest.approx(done) and levels[-1] == 0.0, i
+        times, levels = waves[i]
+        assert times[2] == pytest.approx(done) and levels[2] == 0.0, i
+        if i != 5:
+            assert len(times) == 3, i
     # the consequents ride VK from 0.9 V to those of the chip test
     for i in block.RULES:
         level = float(re.search(rf"^VY{i}\s+y{i}\s+ky{i}\s+(\S+)$", deck, re.M).group(1))
         slope = float(re.search(rf"^EY{i}\s+ky{i}\s+0\s+k 0 (\S+)$", deck, re.M).group(1))
         assert level + slope == pytest.approx(block.MIDDLE + model.CONSEQUENTS[i - 1]), i
-    # the window is the last 1 us of a 2.3 us run at 0.2 ns at most
-    assert re.search(r"^tran 0.2n 2300n 0 0.2n$", deck, re.M)
-    assert re.search(r"^meas tran out_pp pp v\(out\) from=1300n to=2300n$", deck, re.M)
+    # two states of 2.3 us in a run at 0.2 ns at most, each read over its last 1 us
+    assert re.search(r"^tran 0.2n 4600n 0 0.2n$", deck, re.M)
+    assert re.search(r"^meas tran out_pp_alone pp v\(out\) from=1300n to=2300n$", deck, re.M)
+    assert re.search(r"^meas tran out_pp_r2 pp v\(out\) from=3600n to=4600n$", deck, re.M)
     assert done < block.RINGING["before"] < block.RINGING["step"]
+
+
+def test_ringing_deck_steps_c9_in_each_state():
+    context = block.bench_context(SIZED)
+    deck = block.render_bench("ringing", context)
+    full, ringing = context["full"], block.RINGING
+    waves = ringing_waves(deck)
+    length, step, rise = ringing["length"], ringing["step"], block.EDGE_RISE
+
+    # c5 and c9 ramp to full scale over 100 ns when the first state ends
+    times, levels = waves[5]
+    assert times[-2:] == pytest.approx([length, length + ringing["ramp"]], rel=1e-9)
+    assert levels[-2:] == pytest.approx([0.0, full], rel=1e-6)
+    times, levels = waves[9]
+    assert times[5:7] == pytest.approx([length, length + ringing["ramp"]], rel=1e-9)
+    assert levels[5:7] == pytest.approx([0.95 * full, full], rel=1e-6)
+    assert times[-2:] == pytest.approx([length + step, length + step + rise], rel=1e-9)
+    assert levels[-2:] == pytest.approx([full, 0.95 * full], rel=1e-6)
+
+    # in each state c9 steps to 0.95 of full scale from 300 ns after its
+    # start, and c5 is at full scale in the second state only
+    for begin, c5 in ((0.0, 0.0), (length, full)):
+        for at, c9 in ((begin + ringing["before"], full), (begin + step, full),
+                       (begin + step + rise, 0.95 * full), (begin + length, 0.95 * full)):
+            assert np.interp(at, *waves[9]) == pytest.approx(c9, rel=1e-6), at
+            assert np.interp(at, *waves[5]) == pytest.approx(c5, abs=1e-12), at
+            for i in (1, 2, 3, 4, 6, 7, 8):
+                assert np.interp(at, *waves[i]) == 0.0, (i, at)
+
+    # the before windows sit after each state's ramp, ahead of its step
+    assert ringing["ramp"] < ringing["before"] < step < length - ringing["window"]
+    assert re.search(r"^meas tran before_pp_alone pp v\(out\) from=200n to=300n$", deck, re.M)
+    assert re.search(r"^meas tran before_pp_r2 pp v\(out\) from=2500n to=2600n$", deck, re.M)
+    assert re.search(r"^if out_pp_alone > out_pp_r2$", deck, re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -398,6 +490,42 @@ def test_nodesets_of_a_missing_corner_or_other_nodes_refused():
     with pytest.raises(block.BlockError):
         block.nodeset_lines({"tt": {"v(xd.a)": 0.3}, "ss": {"v(xd.a)": 0.3},
                              "ff": {"v(xd.b)": 0.3}})
+
+
+def test_cold_nodesets_pick_each_crossing_by_supply(tmp_path):
+    by_point = {"ss_cold": {"v(xd.a)": 0.27}, "ss_cold_1v98": {"v(xd.a)": 0.33}}
+    lines = block.cold_nodeset_lines(by_point)
+    assert lines == [".nodeset v(xd.a)={vdd<1.80 ? 0.2700 : 0.3300}"]
+    good = tmp_path / "cold.inc"
+    good.write_text("\n".join(lines) + "\n")
+    assert block.read_nodesets(good) == lines
+    expression = lines[0].split("=", 1)[1]
+    deck = "\n".join(["* pick", f"V1 a 0 {expression}", "R1 a 0 1k", ".control", "op",
+                      "let value = v(a)", "echo \"pick = $&value\"", ".endc", ".end"])
+    for point, vdd in (("ss_cold", 1.62), ("ss_cold_1v98", 1.98)):
+        found = spice.run(deck, "ss", tmp_path / point, temp=-40, vdd=vdd)
+        assert found["pick"] == pytest.approx(by_point[point]["v(xd.a)"])
+
+
+def test_cold_nodesets_of_a_missing_crossing_or_other_nodes_refused():
+    with pytest.raises(block.BlockError):
+        block.cold_nodeset_lines({"ss_cold": {"v(xd.a)": 0.3}})
+    with pytest.raises(block.BlockError):
+        block.cold_nodeset_lines({"ss_cold": {"v(xd.a)": 0.3},
+                                  "ss_cold_1v98": {"v(xd.b)": 0.3}})
+
+
+@pytest.mark.parametrize("value, good", [(-0.11, False), (-0.09, True), (1.71, True),
+                                         (1.73, False), (141.6, False)])
+def test_state_outside_the_supply_refused(value, good):
+    # 0.1 V past either rail is a false state, such as the copy's inverting
+    # stage at 142 V that gmin stepping found at ss, 1.62 V, -40 C
+    found = {"v(xd.a)": 0.3, "v(xd.b)": value}
+    if good:
+        block.check_rails(found, 1.62, "test")
+    else:
+        with pytest.raises(block.BlockError, match="v\\(xd.b\\)"):
+            block.check_rails(found, 1.62, "test")
 
 
 @pytest.mark.parametrize("damage", ["truncated", "ascii", "no block node", "nan"])

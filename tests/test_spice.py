@@ -83,3 +83,25 @@ def test_crossing_moves_temperature_and_supply():
     text = spice.compose("* deck\n.end\n", "ff", temp=85, vdd=1.62)
     assert ".temp 85" in text and ".param vdd = 1.62" in text
     assert ".param vdd = 1.98" not in text
+
+
+def test_passives_follow_rc_at_a_crossing():
+    text = spice.compose("* deck\n.end\n", "ff", rc="high")
+    assert "continuous/parameters_fet_ff.spice" in text
+    assert "continuous/parameters_res_high.spice" in text
+    assert "continuous/parameters_cap_high.spice" in text
+    assert "_low.spice" not in text
+
+
+def test_corner_keeps_its_passives_by_default():
+    text = spice.compose("* deck\n.end\n", "ff")
+    assert "continuous/parameters_res_low.spice" in text
+    assert "continuous/parameters_cap_low.spice" in text
+    assert "_high.spice" not in text
+
+
+def test_unknown_rc_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="unknown rc"):
+        spice.compose("* deck\n.end\n", "ff", rc="nokit")
+    with pytest.raises(spice.SpiceError, match="unknown rc"):
+        spice.run(TINY, "tt", tmp_path, rc="nokit")

@@ -28,6 +28,7 @@ SECTIONS = {
                   "readout_scale", "devices"},
     "tap":       {"unit_resistance", "resistor_w", "feedback_factor"},
     "copy":      {"plus_unity", "plus_zero_factor", "minus_unity", "minus_zero_factor"},
+    "servo":     {"unity", "zero_factor", "gate_level"},
     "readout":   {"pair_current", "devices"},
 }
 # group: its gm/ID is a target
@@ -514,6 +515,17 @@ def copy_point(tables, sized, point, side, levels):
 
 
 # ----------------------------------------------------------------------------
+# Level amplifiers of the servo bias
+# ----------------------------------------------------------------------------
+
+def servo_point(tables, sized, point, gate_level):
+    """Operating point of a servo level amplifier: inputs at rhi, output on the follower's gate."""
+    vdd = POINTS[point][1]
+    rhi = level_values(sized["operating"], vdd)["rhi"]
+    return amp_point(tables, sized, point, rhi, out=gate_level * vdd / NOMINAL_VDD)
+
+
+# ----------------------------------------------------------------------------
 # Mismatch
 # ----------------------------------------------------------------------------
 
@@ -598,6 +610,16 @@ def size_tap(targets, tables):
         operating[f"copy_{side}_rz_l"] = resistor_length(
             targets["copy"][f"{side}_zero_factor"] / found["devices"]["MD"]["gm"],
             amplifier["resistor_w"])
+
+    # the servo bias's level amplifiers from gm1 and gm6 at rhi
+    servo = targets["servo"]
+    found = servo_point(tables, sized, point, servo["gate_level"])
+    cc = found["devices"]["MP1"]["gm"] / (2 * math.pi * servo["unity"]) - \
+        OVERLAP["nfet"] * devices["driver"]["w"] - found["devices"]["MD"]["cgd"]
+    operating["servo_cc_side"] = mim_side(max(cc, 0.0))
+    operating["servo_rz_l"] = resistor_length(servo["zero_factor"] / found["devices"]["MD"]["gm"],
+                                              amplifier["resistor_w"])
+    operating["servo_gate_level"] = servo["gate_level"]
 
     lengths = size_string(levels)
     for name, length in zip(LEVELS + ("top",), lengths):

@@ -47,7 +47,9 @@ pass-conductance form, the tap stages with the reference and the rule cell
 from their own targets in `sizing/`, runs each check's benches at tt, ss and
 ff and, where it is cheap, at the crossings, and fails when a simulation misses its prediction and the miss is
 not listed with its reason in `daysizer/study/misses.toml`. It writes the
-tables of `build/study/study.md`.
+tables of `build/study/study.md`. The servo study breaks the four loops of
+the servo bias at tt, ss, ff and three cold crossings, fails when one
+misses its margin, and writes `build/study/servo.md`.
 
 `make test` first runs `make surface-check`, which regenerates the surface
 points of the reference model and fails when the committed
