@@ -245,15 +245,15 @@ DC sweep of s+ over 8 mV in 10 uV steps on the same readout gave 70.3 dB.
 5 Results
 =========
 
-The table below gives the binding rows on the schematic at tt, ss and ff.
-The offset row is from ``signoff run signoff/defuzz.toml`` in ``.ci/run`` on
-a clean clone of 523ccf0 (2,637 s). The surface, supply and settling rows
-and the other surface cases are from runs of the same decks on this design,
-with the servo bias's own compensation, through ``daysizer.spice`` at the
-three corners. The offset and offset_one benches were not run again on this
-design outside CI. The layout rows stay in ``signoff/pending`` until DEFUZZ
-is drawn. The margin is the limit less the worst corner. For the offset,
-signoff judges the mean plus 3 sigma of the 40 samples against the
+The table below gives the binding rows on the schematic at tt, ss and ff,
+from ``signoff run signoff/defuzz.toml`` in ``.ci/run`` on a clean clone of
+bc65128 (2,077 s). In that run ss sample 24 of the offset bench, and ss
+sample 6 of case R1, ended in the xhigh-poly overflow error, so signoff
+voids the row and gives no figure (section 7). The offset, spread and case
+R1 figures below are computed from that run's logs, over the 39 samples
+that gave a value at ss. The layout rows stay in ``signoff/pending`` until
+DEFUZZ is drawn. The margin is the limit less the worst corner. For the
+offset, signoff judges the mean plus 3 sigma of the 40 samples against the
 specification's limit.
 
 .. list-table::
@@ -286,14 +286,12 @@ specification's limit.
      - -145
    * - offset, mean + 3 sigma over 40 samples (mV)
      - 66.9
-     - 69.0
+     - 68.1
      - 65.9
      - 15
-     - -54.0
+     - -53.1
 
-The project's own rows are below, the spread, case R1, their drifts and the
-readout's gain from the same CI run and the rest from this design's runs.
-They gate nothing.
+The project's own rows on the same run are below. They gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -346,23 +344,23 @@ They gate nothing.
      - +/-15
    * - spread of F, mean + 3 sigma over 40 samples (mV)
      - 140.5
-     - 182.9
+     - 184.5
      - 138.5
      - 20
    * - largest drift of the spread's read over its last 100 ns (mV)
-     - 0.10
-     - 0.29
-     - 0.05
+     - 0.16
+     - 0.65
+     - 0.06
      - 0.5
    * - case R1, c5 alone at full scale, mean + 3 sigma over 40 samples (mV)
      - 87.1
-     - 88.3
+     - 89.5
      - 84.4
      - 15
    * - largest drift of case R1's read over its last 100 ns (mV)
-     - 0.26
+     - 0.30
      - 0.16
-     - 0.28
+     - 0.30
      - 0.5
    * - readout's open-loop gain with ``out`` at 1.4 V (dB)
      - 74.9
@@ -370,19 +368,18 @@ They gate nothing.
      - 76.8
      - at least 70 at ss
 
-In the CI run every one of the 120 runs of each mismatch bench gave a
-value. The offsets are signed, and their means lie
-near -4 mV, so the mean less 3 sigma reaches -74.9 mV, -76.3 mV and -74.7 mV
-at tt, ss and ff. Case R1 carries the offsets of one rule and its tap stage
-unaveraged, and its sigma is 28 mV to 29 mV against 23 mV to 24 mV for the
-offset state.
+The offsets are signed, and their means lie between -4.4 mV and -2.5 mV,
+so the mean less
+3 sigma reaches -74.9 mV, -73.2 mV and -74.7 mV at tt, ss and ff. Case R1
+carries the offsets of one rule and its tap stage unaveraged, and its sigma
+is 28 mV to 30 mV against 23 mV to 24 mV for the offset state. The drift of
+the spread's read misses its 0.5 mV at ss in sample 17 alone (0.65 mV,
+section 7).
 
 The project's binding row ``ringing_cold`` reads 0.15 mV at ss, -40 C,
 1.62 V and 0.17 mV at 1.98 V, both in the state with c9 alone, against
 5 mV, and ``out`` sits 10.0 mV and 9.0 mV below its centre of gravity there
-(``signoff sim signoff/defuzz.toml ringing --schematic --corner ss --at
-temp=-40 --at vdd=1.62,1.98`` on this design). In case R2 the swing is
-below 0.01 mV. Outside CI the same deck reads 0.37 mV at ff, -40 C, 1.98 V
+(the same CI run). In case R2 the swing is below 0.01 mV. Outside CI the same deck reads 0.37 mV at ff, -40 C, 1.98 V
 with high passives and 0.74 mV at ff, 1.62 V, 85 C (hand runs with
 ``daysizer.spice``'s models).
 
@@ -487,6 +484,20 @@ takes up.
   transient), at ff, 1.62 V, 85 C 11.0 mV and at ss, 1.62 V, 85 C with low
   passives 9.1 mV. These crossings are hand runs of the decks with
   ``daysizer.spice``'s models, not signoff's.
+- In the CI run on bc65128, ss sample 24 of the offset bench and ss sample 6
+  of case R1 ended in the xhigh-poly overflow error of a Newton step from
+  the block's guess, so the offset row has no signoff figure and the
+  spread and case R1 rows read as not measured. With the previous servo
+  bias (the tap's compensation, a 1/2 um follower device, a 4/1 um
+  capacitor) the same draw of the offset bench converges and reads
+  -45.7 mV. The offsets of section 5 are computed from the 39 samples
+  that gave a value. This is not mended.
+- The drift of the spread's read reaches 0.65 mV against 0.5 mV at ss in
+  sample 17 of the same run. There ``out`` rings slowly after the
+  consequents' ramp, 1.2 mV peak to peak from 500 ns to 800 ns, and is
+  moves by 0.04 mV from 1.2 us to 1.4 us. With the previous servo bias the
+  same draw rings 1.5 mV peak to peak and its drift reads 0.26 mV, at
+  another phase of the ring. The read time is not moved.
 - The trim of the readout (issue's item 4, a feature) is not built, so no
   trimmed offset row exists.
 - The planted fault of the doubled pass W of rule 9 is not built; the
