@@ -551,6 +551,14 @@ def ratio_sigma(sized):
 # Sizing
 # ----------------------------------------------------------------------------
 
+def compensation(found, unity, zero_factor, devices, resistor_w):
+    """Miller capacitor side for a unity-gain frequency and a zero resistor of zero_factor / gm6."""
+    cc = found["devices"]["MP1"]["gm"] / (2 * math.pi * unity) - \
+        OVERLAP["nfet"] * devices["driver"]["w"] - found["devices"]["MD"]["cgd"]
+    return (mim_side(max(cc, 0.0)),
+            resistor_length(zero_factor / found["devices"]["MD"]["gm"], resistor_w))
+
+
 def size_tap(targets, tables):
     amplifier, levels, tap = targets["amplifier"], targets["levels"], targets["tap"]
     groups = amplifier["devices"]
@@ -591,12 +599,8 @@ def size_tap(targets, tables):
 
     # compensation from the unity-gain frequency at the sizing corner
     found = amp_point(tables, sized, point, level_values(levels, vdd)["vcm"])
-    gm1 = found["devices"]["MP1"]["gm"]
-    cc = gm1 / (2 * math.pi * amplifier["unity"]) - \
-        OVERLAP["nfet"] * devices["driver"]["w"] - found["devices"]["MD"]["cgd"]
-    operating["cc_side"] = mim_side(max(cc, 0.0))
-    operating["rz_l"] = resistor_length(amplifier["zero_factor"] / found["devices"]["MD"]["gm"],
-                                        amplifier["resistor_w"])
+    operating["cc_side"], operating["rz_l"] = compensation(
+        found, amplifier["unity"], amplifier["zero_factor"], devices, amplifier["resistor_w"])
     parts = tap_parts(sized, point, found)
     operating["cf_side"] = mim_side(tap["feedback_factor"] * input_capacitance(found, parts))
 
@@ -604,21 +608,15 @@ def size_tap(targets, tables):
     inputs = copy_levels(operating, vdd)
     for side in COPY_USES.values():
         found = copy_point(tables, sized, point, side, inputs)
-        cc = found["devices"]["MP1"]["gm"] / (2 * math.pi * targets["copy"][f"{side}_unity"]) - \
-            OVERLAP["nfet"] * devices["driver"]["w"] - found["devices"]["MD"]["cgd"]
-        operating[f"copy_{side}_cc_side"] = mim_side(max(cc, 0.0))
-        operating[f"copy_{side}_rz_l"] = resistor_length(
-            targets["copy"][f"{side}_zero_factor"] / found["devices"]["MD"]["gm"],
-            amplifier["resistor_w"])
+        operating[f"copy_{side}_cc_side"], operating[f"copy_{side}_rz_l"] = compensation(
+            found, targets["copy"][f"{side}_unity"], targets["copy"][f"{side}_zero_factor"],
+            devices, amplifier["resistor_w"])
 
     # the servo bias's level amplifiers from gm1 and gm6 at rhi
     servo = targets["servo"]
     found = servo_point(tables, sized, point, servo["gate_level"])
-    cc = found["devices"]["MP1"]["gm"] / (2 * math.pi * servo["unity"]) - \
-        OVERLAP["nfet"] * devices["driver"]["w"] - found["devices"]["MD"]["cgd"]
-    operating["servo_cc_side"] = mim_side(max(cc, 0.0))
-    operating["servo_rz_l"] = resistor_length(servo["zero_factor"] / found["devices"]["MD"]["gm"],
-                                              amplifier["resistor_w"])
+    operating["servo_cc_side"], operating["servo_rz_l"] = compensation(
+        found, servo["unity"], servo["zero_factor"], devices, amplifier["resistor_w"])
     operating["servo_gate_level"] = servo["gate_level"]
 
     lengths = size_string(levels)
